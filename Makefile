@@ -3,7 +3,7 @@ NAME    := sassafras_biquad
 BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shifter
 PYTHON  ?= python3
 
-.PHONY: all typical test pytest signoff pending
+.PHONY: all typical test pytest signoff pending mismatch crossings
 
 all: typical
 
@@ -28,3 +28,56 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ---- records outside CI --------------------------------------------------
+
+RECORDS   := doc/records
+CROSSINGS := x_ss_cold_1v80 x_ff_hot_1v62 x_ss_cold_1v98 x_ff_capHigh x_ss_capLow
+CROSSING_BENCHES := gm shifter sat ac cmfb startup function
+JOBS      ?= 4
+
+# 20 fixed-seed mismatch samples, THD at tt and ss_hot, offset at every corner
+mismatch:
+	@mkdir -p $(RECORDS) build/records/mismatch build/records/crossings
+	@out=$(RECORDS)/mismatch.md; \
+	echo "# Mismatch record" > $$out; \
+	echo "" >> $$out; \
+	echo "Written by \`make mismatch\` from the tables that signoff sim leaves; do not edit." >> $$out; \
+	for run in "thd_1m thd_250k:tt" "thd_1m thd_250k:ss_hot" "offset:tt,ss_cold,ss_hot,ff_cold,ff_hot"; do \
+		benches=$${run%%:*}; corners=$${run##*:}; \
+		folder=build/records/mismatch/$$(echo $$benches $$corners | tr ' ,' '__'); \
+		command="signoff sim records/mismatch.toml $$benches --corner $$corners --samples 20 -j $(JOBS) --out $$folder"; \
+		echo "$$command"; \
+		$$command > $$folder.log 2>&1 || { cat $$folder.log; exit 1; }; \
+		echo "" >> $$out; \
+		echo "## $$benches at $$corners" >> $$out; \
+		echo "" >> $$out; \
+		echo "Command: \`$$command\`" >> $$out; \
+		echo "" >> $$out; \
+		grep -E 'mismatch:|^Not a sign-off' $$folder.log | sed 's/^/    /' >> $$out; \
+		echo "" >> $$out; \
+		cat $$folder/spec/table.md >> $$out; \
+		cp $$folder/spec/values.csv $(RECORDS)/mismatch_$$(basename $$folder).csv; \
+	done
+
+# each block's shortest bench at the crossing corners, one table a corner
+crossings:
+	@mkdir -p $(RECORDS) build/records/mismatch build/records/crossings
+	@out=$(RECORDS)/crossings.md; \
+	echo "# Crossing corners" > $$out; \
+	echo "" >> $$out; \
+	echo "Written by \`make crossings\` from the tables that signoff sim leaves; do not edit." >> $$out; \
+	for corner in $(CROSSINGS); do \
+		folder=build/records/crossings/$$corner; \
+		command="signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out $$folder"; \
+		echo "$$command"; \
+		$$command > $$folder.log 2>&1; status=$$?; \
+		echo "" >> $$out; \
+		echo "## $$corner" >> $$out; \
+		echo "" >> $$out; \
+		echo "Command: \`$$command\` (exit $$status)" >> $$out; \
+		echo "" >> $$out; \
+		grep -E '^Not a sign-off|error|failed' $$folder.log | sed 's/^/    /' >> $$out; \
+		echo "" >> $$out; \
+		if [ -f $$folder/spec/table.md ]; then cat $$folder/spec/table.md >> $$out; else echo "No table was written." >> $$out; fi; \
+	done

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked cases by hand from the kit's model
-files and simulated nothing. A second round looked at the plan again later.
+files and simulated nothing. A second round read the plans for the drawn core
+and the model together with the landed netlists and benches, and a third
+simulated the first landed filter beside its own benches.
 Every case below held for the plan as it then stood. The last column names
 the bench, row or test that now covers it, or the open item that will.
 
@@ -123,3 +125,45 @@ the bench, row or test that now covers it, or the open item that will.
        drain and the shunt gate lifts the drain by one Vgs.
      - ``saturation`` at ss_cold and ff_hot with the inputs at 0 and
        +-150 mV DC.
+   * - 15
+     - Once gm_cell is drawn, every instance is its extraction, so an alpha
+       fault patched into the schematic alone either leaves gm_error at its
+       clean value or breaks LVS, and a crash is no catch.
+     - blocks CI
+     - The alpha fault patches cells/ota.spice and layout/gm_cell.tcl
+       alike and rebuilds the layout in its copy. Every inner net that a
+       bench probes is labelled in the top cell.
+     - The alpha ``[[fault]]`` (``spec:gm_error``) in both configurations,
+       on the extracted core.
+   * - 16
+     - The drawn core's own configuration would carry a Gm-error limit that
+       nothing outside the project holds.
+     - risk to the sign-off
+     - A locked gm_cell.limits.toml gives the five corners and the
+       Gm-error row.
+     - The lock check of signoff/gm_cell.toml.
+   * - 17
+     - A doubled finger on one IB leg moves fc by about 20 % and the DC gain
+       by 1.8 dB, so the cutoff and function rows catch it and it shows
+       nothing about the model.
+     - blocks the fault requirement
+     - One unit of gm2's IB leg drawn at w = 1.25 for 1, which moves fc by
+       about 6 %, inside the cutoff rows and outside the model's 3 %.
+     - not built yet (open items ``model`` and ``fault_bias_leg``).
+   * - 18
+     - A cubic Gm term fitted over +-150 mV extrapolates past about 250 mV,
+       where the correction pair leaves square law, so the model can't carry
+       the THD record to large amplitudes.
+     - risk to the model records
+     - The model takes a3 and a5 from a sweep over +-400 mV and its THD
+       record ends inside that range, with transistor points at 100, 200
+       and 300 mV beside it.
+     - not built yet (open item ``model``).
+   * - 19
+     - The differential supply coupling of a symmetric cell is rounding,
+       so a model term fitted to it would sit tens of dB from the
+       transistors.
+     - risk to the model
+     - Each side's coupling comes from the cell bench, the differential
+       part from the fixed-seed mismatch samples of the PSRR row.
+     - not built yet (open item ``model``).
