@@ -1,9 +1,9 @@
 * sassafras-biquad: range capacitor bank, one integrating node
 
 * Five switched units a side keep each MIM under the 30 um side that the
-* kit's generator allows, even for the 7.5 pF of node 2. The parameters are
+* kit's generator allows, even for the 7.9 pF of node 2. The parameters are
 * the plate sizes of one unit.
-.subckt cap_bank TOPP TOPN RANGE VSS wfixed=17.88 lfixed=17.88 wswitched=19.22 lswitched=19.22
+.subckt cap_bank TOPP TOPN RANGE VSS wfixed=14.28 lfixed=14.28 wswitched=20.39 lswitched=20.39
 
 * fixed part
 xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}  $ the node's fixed share, set by the instance
