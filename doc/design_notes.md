@@ -50,3 +50,99 @@ device being the correction-pair follower at +-150 mV. Its source rides up
 with the input while the drain stays near one Vgs. An nfet_01v8_lvt follower
 at I0/4 between the drain and the shunt gate lifts the drain by one Vgs, and
 the least margin over the five corners became 78.5 mV (ss, 0 C).
+
+## Q read 0.77 on the 1 MHz range
+
+The ac bench now fits its differential response to a second-order low-pass
+from a decade below the cutoff to twice above it, with a delay term that takes
+up the phase of poles and zeros far above the band. On the first-landing
+netlists it read Q = 0.771 on the 1 MHz range and 0.709 on the 250 kHz range
+at tt (schematic).
+
+The cause was node 1 capacitance beyond the plan's budget. Adding 100 fF a
+side in a copy of the ac deck showed about 1.73 pF a side at node 1 against
+the 1.25 pF planned, and 2.67 pF at node 2 against 2.5 pF. The transistors
+and estimates at node 1 came to about 1.0 pF a side where the budget held
+0.6 pF. On the 250 kHz range the banks
+dominate both nodes, so Q stayed near 0.71 there. The fix is the re-centring
+below.
+
+## The node 1 CMFB loop lost margin as C1 fell
+
+With the banks first re-centred for Q, the cmfb bench read 50.5 degrees on
+the node 1 loop, 1 MHz range, at ff, 0 C (schematic), with the crossover at
+4.4 MHz. The three joined cells drive a node 1 capacitance that is now 0.3 pF
+smaller, so the crossover rose into the poles at the CMO net and at the DDA
+tail nodes. Adding 100 fF at CMO1 cost 4.7 degrees, and 50 fF at each tail
+node 4.4 degrees.
+
+We narrowed the sense pairs from 4/2 um to 0.5/6 um. At W/L = 1/12 they run
+in strong inversion and their gm falls to about half, so the node 1 crossover
+at ff, 0 C came down to 2.3 MHz. The smaller gates also take about 44 fF a
+side off node 1 and 15 fF off node 2, which the fixed MIM took back. Over
+the five corners the cmfb bench now reads 69.2 degrees at worst, on the same
+loop at ff, 0 C, and at least 87.9 degrees on the other three loops.
+
+## Narrow sense pairs doubled the common-mode error
+
+The lower loop transconductance more than doubled the common-mode error of
+the operating point. With the 0.5/6 um sense pairs on the old tails, the
+operating point of the cmfb deck put both nodes 10.1 mV below VCM at tt and
+15.7 mV below at ss, 70 C, outside the start-up row's 10 mV. The error is
+systematic. The input pair's drain current less the beta mirror's share is a
+few per cent more than the I0/4 that the output sources give at balance, and
+the DDA must unbalance to make up the difference. Widening the DDA tails XMTA
+and XMTB from 1 um to 1.04 um gives the output sources that current. The
+operating point of the cmfb deck then puts both nodes between 4.5 mV below VCM (ss, 70 C) and 3.0 mV above
+(ss, 0 C), and 0.5 mV below at tt.
+
+| Device (cmfb) | Before | After |
+|---|---|---|
+| XMA1, XMA2, XMB1, XMB2 | w=4 l=2 | w=0.5 l=6 |
+| XMTA, XMTB | w=1 l=4 | w=1.04 l=4 |
+
+## Q centring
+
+The banks keep five switched units a side, each under the 30 um side of
+sky130_fd_pr__cap_mim_m3_1, and the bottom-plate estimate of cap_bank follows
+the unit size.
+
+| Bank | Before | After |
+|---|---|---|
+| node 1 fixed, a side | 17.88 um, 0.65 pF | 14.28 um, 0.42 pF |
+| node 1 switched unit | 19.22 um, 0.75 pF | 20.39 um, 0.84 pF |
+| node 2 fixed, a side | 6.92 um, 0.10 pF | 6.51 um, 89 fF |
+| node 2 switched unit | 27.24 um, 1.50 pF | 28.02 um, 1.59 pF |
+
+The design target is Q = 0.69 to 0.73 on both ranges at tt, with each cutoff
+within 3 % of nominal. The figures below are from the ac bench on the
+schematic, before on the first-landing netlists and after on the present
+ones, with Q from the fit.
+
+| Corner | Netlists | fc_1m_khz | q_1m | fc_250k_khz | q_250k |
+|---|---|---|---|---|---|
+| tt | before | 985.3 | 0.771 | 260.1 | 0.709 |
+| tt | after | 1001.0 | 0.707 | 250.0 | 0.707 |
+| ss_cold | before | 980.9 | 0.772 | 238.7 | 0.698 |
+| ss_cold | after | 997.4 | 0.705 | 228.8 | 0.695 |
+| ss_hot | before | 855.4 | 0.758 | 207.0 | 0.687 |
+| ss_hot | after | 867.5 | 0.693 | 198.5 | 0.684 |
+| ff_cold | before | 1084.2 | 0.759 | 311.8 | 0.710 |
+| ff_cold | after | 1098.3 | 0.700 | 300.1 | 0.708 |
+| ff_hot | before | 946.7 | 0.756 | 271.6 | 0.708 |
+| ff_hot | after | 957.7 | 0.697 | 261.3 | 0.706 |
+
+The extracted gm_cell will add capacitance at both nodes, so the fixed MIM
+will be trimmed once it exists. Capacitors added a side in a copy of the ac
+deck at tt (schematic) moved the fit as below, per 10 fF a side.
+
+| Added at | Range | f0 | Q | fc (-3 dB) |
+|---|---|---|---|---|
+| node 1 | 1 MHz | -0.35 % | +0.0025 (+0.36 %) | 0.00 % |
+| node 1 | 250 kHz | -0.09 % | +0.0006 | 0.00 % |
+| node 2 | 1 MHz | -0.20 % | -0.0012 (-0.17 %) | -0.38 % |
+| node 2 | 250 kHz | -0.05 % | -0.0003 | -0.10 % |
+
+Node 1's extra capacitance shows as Q, and is taken back one for one from
+node 1's fixed MIM. Node 2 holds only 89 fF of fixed MIM, so more than that
+at node 2 from the layout must come out of the switched units or of Gm.
