@@ -7,7 +7,7 @@
 .subckt shifter VDD VSS IN OUT VBP VBN GO GI wf=1.25 lf=14
 * follower and its bias
 XMF   drv   IN   OUT  VSS sky130_fd_pr__nfet_01v8     w={wf} l={lf} ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58} $ K/4 (tail) or K/2 (correction) of its squaring device, for an overdrive of V0 or Vc at I0/2
-XMB   drv   VBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ I0/2, one unit of the IB diode's two
+XMB   drv   VBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ I0/2, one unit of the IB diode's two
 * level shift, so the follower keeps its Vdsat at ff, 70 C
 XML   VDD   drv  GO   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ lifts drv by one lvt Vgs above the shunt gate
 XMLB  GO    VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ I0/4
