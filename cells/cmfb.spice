@@ -13,7 +13,7 @@ XMB2  CMO   VCM   tb   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 p
 XMTB  tb    VBN   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.04 l=4 ad=0.302 as=0.302 pd=2.66 ps=2.66  $ matches XMTA
 
 * loads
-XMLS  sense sense VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the CMO diode, so both drains sit alike
-XMLO  CMO   CMO   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 with each output source, I0/4 at balance
+XMLS  sense sense VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches the CMO diode, so both drains sit alike
+XMLO  CMO   CMO   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with each output source, I0/4 at balance
 
 .ends cmfb
