@@ -3,7 +3,7 @@
 .subckt ota VDD VSS INP INN OUTP OUTN IB CMI VBN
 
 * local bias
-XMBD  IB    IB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ IB diode, unit 1 of 2
+XMBD  IB    IB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ IB diode, unit 1 of 2; W/L = 2 for Vsg headroom at 1.62 V, l = 6 for matching
 XMBD2 IB    IB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ IB diode, unit 2 of 2
 XMBN  VBN   IB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ I0/2 into the NMOS bias diode
 XMND  VBN   VBN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS bias, unit 1 of 2
@@ -35,19 +35,19 @@ Xcsp  VDD VSS INP csp IB VBN gcsp gcsp shifter wf=1.15 lf=7
 Xcsn  VDD VSS INN csn IB VBN gcsn gcsn shifter wf=1.15 lf=7
 
 * beta = 1/8 mirror, one unit into each output
-XMB12 OUTN  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ subtracts K*vid^2/4 at M1's drain
-XMB13 OUTP  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ subtracts K*vid^2/4 at M2's drain
-XMB1  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ beta diode, unit 1 of 8
-XMB2  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 2 of 8
-XMB3  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 3 of 8
-XMB4  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 4 of 8
-XMB5  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 5 of 8
-XMB6  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 6 of 8
-XMB7  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 7 of 8
-XMB8  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit 8 of 8
+XMB12 OUTN  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ subtracts K*vid^2/4 at M1's drain; W/L = 4 keeps Vsd low at 1.62 V, l = 4 keeps the ratio from moving with the output's Vsd
+XMB13 OUTP  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ subtracts K*vid^2/4 at M2's drain
+XMB1  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ beta diode, unit 1 of 8
+XMB2  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 2 of 8
+XMB3  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 3 of 8
+XMB4  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 4 of 8
+XMB5  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 5 of 8
+XMB6  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 6 of 8
+XMB7  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 7 of 8
+XMB8  cord  cord  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit 8 of 8
 
 * common-mode current sources
-XMC1  OUTP  CMI   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ I0/4, the share the beta mirror leaves
+XMC1  OUTP  CMI   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ I0/4, the share the beta mirror leaves; l = 2 keeps CMO's pole high for the node 1 loop's margin
 XMC2  OUTN  CMI   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ I0/4
 
 .ends ota
