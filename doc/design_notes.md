@@ -146,3 +146,95 @@ deck at tt (schematic) moved the fit as below, per 10 fF a side.
 Node 1's extra capacitance shows as Q, and is taken back one for one from
 node 1's fixed MIM. Node 2 holds only 89 fF of fixed MIM, so more than that
 at node 2 from the layout must come out of the switched units or of Gm.
+
+## Supply ripple moved the gain at 1.62 V
+
+The sideband bench puts 10 mV of 100 kHz ripple on VDD under a 100 mV peak
+differential tone at 200 kHz on the 1 MHz range and reads the sidebands at
+100 and 300 kHz from a coherent record. On the netlists of the Q centring
+above it read as below (schematic, `signoff sim
+signoff/sassafras_biquad.toml sideband --corner C`, with `--at vdd=1.62`
+for the second row).
+
+| Corner | Before | Attempt 1 | Attempt 3 (present) |
+|---|---|---|---|
+| tt, 1.8 V | -72.7 dBc | -76.0 dBc | -76.2 dBc |
+| tt, 1.62 V | -57.9 dBc | | -69.2 dBc |
+| ss, 0 C | -59.2 dBc | -68.7 dBc | |
+| ss, 70 C | -55.9 dBc | -67.4 dBc | -68.0 dBc |
+
+The small-signal PSRR rows cannot see this, because a symmetric cell gives
+no differential response to the supply. What moves is Gm itself. At 1.62 V
+the PMOS current sources were left only 150 to 170 mV above their Vdsat at
+ss, 70 C (sat bench listing, no input): the beta mirror's outputs XMB12 and
+XMB13, the common-mode sources XMC1 and XMC2, and the shifters' sources XMB.
+So close to the knee their output conductance is several times its value in
+deep saturation, and the ripple modulates the shifters' current (and so the
+shifted sources of the squaring pairs) and the correction current. With the
+present sizes, putting the shifters' XMB alone back to 4/4 um took ss, 70 C
+from -68.0 to -60.0 dBc, so the shifters' sources carry most of it.
+
+We made the PMOS sources wider for less Vdsat. Three attempts were run.
+
+1. IB diodes and shifter sources at 12/6 um, and the beta mirror, the
+   common-mode sources and the CMFB loads at 8/2 um. The sidebands met
+   -66 dBc at every corner, but the common mode of both nodes moved with the
+   supply and settled 10.9 mV above VCM at ff, 0 C and 12.5 mV at ff, 70 C,
+   outside the start-up row's 10 mV. At l = 2 um the output sources change
+   their current with Vsd, and Vsd is VDD less VCM, which runs from 0.37 to
+   0.73 V over the corners.
+2. The beta mirror, the common-mode sources and the CMFB loads at 16/4 um,
+   with the DDA tails trimmed to 1.03 um. The common mode stayed within
+   -0.2 and +6.0 mV, but the cmfb bench read 52.0 degrees at ff, 70 C,
+   because four times the gate area at CMO pulled its pole into the node 1
+   loop.
+3. The beta mirror alone at 16/4 um, with the common-mode sources and the
+   CMFB loads back at 8/2 um. The common mode settles between 4.8 mV below
+   VCM (ss, 70 C) and 6.6 mV above (ff, 0 C), the least cmfb_pm is 77.8
+   degrees (ff, 70 C), and a full `signoff run` on the schematic meets every
+   row but model_fc.
+
+The sidebands at 1.62 V are still 7 dB above the 1.8 V figure. The row
+holds with 2.0 dB to spare at ss, 70 C.
+
+| Device | Before | Now |
+|---|---|---|
+| XMBD, XMBD2, XMBN (ota) | 4/4 | 12/6 |
+| XMB (each shifter) | 4/4 | 12/6 |
+| XMB1 to XMB8, XMB12, XMB13 (ota) | 2/4 | 16/4 |
+| XMC1, XMC2 (ota) | 2/4 | 8/2 |
+| XMLS, XMLO (cmfb) | 2/4 | 8/2 |
+| XMTA, XMTB (cmfb) | 1.04/4 | 1.03/4 |
+
+The ac bench at tt now reads 989.0 kHz with Q = 0.704 on the 1 MHz range and
+247.5 kHz with Q = 0.700 on the 250 kHz range (schematic). The shorter
+output sources lowered the output resistance and with it Q.
+
+## Supply rejection under mismatch at ss, 70 C
+
+The psrr_mismatch row read 46.7 dB at ss, 70 C in its worst sample against
+about 66 dB at tt. To find the pair that sets it we widened one device of
+each matched pair by 1 % in a copy of the cells and ran the psrr bench at
+ss, 70 C (schematic, one run a pair). The plain PSRR figure of each run then
+shows that pair's share.
+
+| Pair widened by 1 % | Before | Now |
+|---|---|---|
+| M1, M2 (input pair) | 63.7 dB | 77.5 dB |
+| XMB12, XMB13 (beta outputs) | 71.3 dB | 83.9 dB |
+| XMC1, XMC2 (common-mode sources) | 71.7 dB | 85.3 dB |
+| tail shifters (wf) | 104.3 dB | 108.1 dB |
+| M7, M9 (tail squaring pair) | 107.9 dB | 114.2 dB |
+| csp, csn shifters (wf) | 110.2 dB | 113.9 dB |
+| M3, M4 (correction pair) | 114.1 dB | 117.1 dB |
+| CMFB sense pairs and tails | over 146 dB | over 148 dB |
+
+The input pair dominates, then the two PMOS source pairs. The ripple reaches
+the outputs as a common-mode current through the PMOS sources, and the
+mismatch of the pair (and of the sources themselves) turns part of it into a
+differential signal. It is the same mechanism as the sidebands, since the
+sources near the knee pass far more of the ripple. With the wider sources of
+attempt 3 above, each pair gained 12 to 14 dB, and the psrr_mismatch row
+reads 58.9 dB in its worst sample at ss, 70 C over 200 samples (full
+`signoff run` on the schematic), so the stretch row's 50 dB holds at every
+corner.
