@@ -167,3 +167,21 @@ the bench, row or test that now covers it, or the open item that will.
      - Each side's coupling comes from the cell bench, the differential
        part from the fixed-seed mismatch samples of the PSRR row.
      - not built yet (open item ``model``).
+   * - 20
+     - The plan's node capacitances left out the transistors of three joined
+       cells at node 1, so the filter on transistors read Q = 0.77 on the
+       1 MHz range against the Butterworth 0.707.
+     - risk to the response
+     - C1 and C2 re-centred on the simulated response, with Q fitted from
+       it and not taken from the plan's formula.
+     - The ac bench (figures ``q_1m`` and ``q_250k``) and its fit test in
+       tests/test_ac.py.
+   * - 21
+     - At 1.62 V the PMOS sources sat close to their knee, so ripple on VDD
+       moved Gm and put sidebands near -56 dBc on an in-band tone. A
+       symmetric cell shows nothing of it in the PSRR rows.
+     - risk to the application
+     - Wider PMOS sources with more Vsd to spare, and the beta mirror at
+       l = 4 um so that its ratio does not follow the supply.
+     - The sideband bench and the project row ``sideband`` (-66 dBc at most,
+       every corner).
