@@ -1,5 +1,8 @@
 * shifter: loop gain of a tail-pair and a correction-pair level shift, Tian's probe at the shunt gate
 
+* The probe breaks a loop that the drawn gm_cell closes inside itself, so this
+* bench always runs on the shifter schematic, never on the extracted core.
+
 vdd vdd 0 {vdd}
 vcm vcmsrc 0 1.25
 
@@ -7,9 +10,9 @@ vcm vcmsrc 0 1.25
 iref vdd ibd 2.3u
 xmrd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmro vbp ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnd1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnd2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -33,10 +36,10 @@ xcorr vdd 0 inp csp vbp vbn cgo cgi shifter wf=1.15 lf=7
 vtian2 cgi cgo dc 0 ac 0
 itian2 0 cgi dc 0 ac 0
 xsqc cod inn csp 0 sky130_fd_pr__nfet_01v8 w=2.3 l=7 ad=0.667 as=0.667 pd=5.18 ps=5.18
-xcod1 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcod2 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcod3 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcod4 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcod1 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcod2 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcod3 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcod4 cod cod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .control
 foreach vid -0.15 0 0.15
