@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: typical
 
 # whole filter at the typical corner, then one table of every row
-typical:
+typical: layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt > /dev/null 2>&1 || echo "bench $$bench did not run"; \
 	done
@@ -19,12 +19,21 @@ typical:
 		tail -n +3 build/signoff/$(NAME).sim.$$bench/spec/table.md; \
 	done
 
-test: pytest signoff pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# pytest, the drawn core, every configuration, then the open items
+test: pytest layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 pending:
@@ -39,7 +48,7 @@ CROSSING_BENCHES := gm shifter sat ac cmfb startup function
 JOBS      ?= 4
 
 # 20 fixed-seed mismatch samples, THD at tt and ss_hot, offset at every corner
-mismatch:
+mismatch: layout
 	@mkdir -p $(RECORDS) build/records/mismatch build/records/crossings
 	@out=$(RECORDS)/mismatch.md; \
 	echo "# Mismatch record" > $$out; \
@@ -63,7 +72,7 @@ mismatch:
 	done
 
 # each block's shortest bench at the crossing corners, one table a corner
-crossings:
+crossings: layout
 	@mkdir -p $(RECORDS) build/records/mismatch build/records/crossings
 	@out=$(RECORDS)/crossings.md; \
 	echo "# Crossing corners" > $$out; \
