@@ -238,3 +238,17 @@ attempt 3 above, each pair gained 12 to 14 dB, and the psrr_mismatch row
 reads 58.9 dB in its worst sample at ss, 70 C over 200 samples (full
 `signoff run` on the schematic), so the stretch row's 50 dB holds at every
 corner.
+
+## Offset and common mode under mismatch
+
+The mismatch record (`make mismatch`, 20 fixed-seed samples, schematic) puts
+the differential output offset within 11.5 mV at tt (sigma 6.3 mV) and
+12.1 mV at ss, 70 C, so the record's own 10 mV bar is missed by a few
+samples at every corner. The common mode of the outputs moves further,
+between 26.8 mV below VCM and 34.6 mV above at tt (sigma 17 mV). The
+specification has no row on either. The CMFB sense pairs run at W/L = 1/12
+for the node 1 loop's margin, so their transconductance is low, and any
+mismatch between the output sources and the input pair's drain current
+shows as a common-mode error of that current over the loop's
+transconductance. A stage that follows must accept about 50 mV of common
+mode about VCM (3 sigma).
