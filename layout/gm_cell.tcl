@@ -2,13 +2,13 @@
 
 set out build/layout
 
-# device sizes: model, w, l, units
-# A device of several units is drawn as that many parallel devices of w/units
-# (XM1_1, XM1_2), which LVS merges again.
-set sizes {
-    XMBD        plvt  4    4   1
-    XMBD2       plvt  4    4   1
-    XMBN        plvt  4    4   1
+# devices: model, w, l, units
+# A device of several units is drawn as that many parallel units of w/units
+# (XMB1_1 to XMB1_4), which LVS merges again.
+set devices {
+    XMBD        plvt  12   6   3
+    XMBD2       plvt  12   6   3
+    XMBN        plvt  12   6   3
     XMND        nfet  1    4   1
     XMND2       nfet  1    4   1
     XM1         nfet  1.9  7   2
@@ -24,26 +24,26 @@ set sizes {
     XM9         nfet  2.5  7   2
     XM3         nfet  2.3  7   2
     XM4         nfet  2.3  7   2
-    XMB12       plvt  2    4   1
-    XMB13       plvt  2    4   1
-    XMB1        plvt  2    4   1
-    XMB2        plvt  2    4   1
-    XMB3        plvt  2    4   1
-    XMB4        plvt  2    4   1
-    XMB5        plvt  2    4   1
-    XMB6        plvt  2    4   1
-    XMB7        plvt  2    4   1
-    XMB8        plvt  2    4   1
-    XMC1        plvt  2    4   1
-    XMC2        plvt  2    4   1
+    XMB12       plvt  16   4   4
+    XMB13       plvt  16   4   4
+    XMB1        plvt  16   4   4
+    XMB2        plvt  16   4   4
+    XMB3        plvt  16   4   4
+    XMB4        plvt  16   4   4
+    XMB5        plvt  16   4   4
+    XMB6        plvt  16   4   4
+    XMB7        plvt  16   4   4
+    XMB8        plvt  16   4   4
+    XMC1        plvt  8    2   2
+    XMC2        plvt  8    2   2
     tsp_XMF     nfet  1.25 14  1
     tsn_XMF     nfet  1.25 14  1
     csp_XMF     nfet  1.15 7   1
     csn_XMF     nfet  1.15 7   1
-    tsp_XMB     plvt  4    4   1
-    tsn_XMB     plvt  4    4   1
-    csp_XMB     plvt  4    4   1
-    csn_XMB     plvt  4    4   1
+    tsp_XMB     plvt  12   6   3
+    tsn_XMB     plvt  12   6   3
+    csp_XMB     plvt  12   6   3
+    csn_XMB     plvt  12   6   3
     tsp_XML     nlvt  1    1   1
     tsn_XML     nlvt  1    1   1
     csp_XML     nlvt  1    1   1
@@ -60,34 +60,28 @@ set sizes {
     tsn_XMCAP   nfet  11   11  1
     csp_XMCAP   nfet  11   11  1
     csn_XMCAP   nfet  11   11  1
-    XMA1        nfet  4    2   1
-    XMA2        nfet  4    2   1
-    XMB1C       nfet  4    2   1
-    XMB2C       nfet  4    2   1
-    XMTA        nfet  1    4   1
-    XMTB        nfet  1    4   1
-    XMLS        plvt  2    4   1
-    XMLO        plvt  2    4   1
-    DN95        nfet  0.95 7   1
-    DN125       nfet  1.25 7   1
-    DN115       nfet  1.15 7   1
-    DP44        plvt  4    4   1
-    DP42        plvt  4    2   1
-    DP24        plvt  2    4   1
+    XMA1        nfet  0.5  6   1
+    XMA2        nfet  0.5  6   1
+    XMB1C       nfet  0.5  6   1
+    XMB2C       nfet  0.5  6   1
+    XMTA        nfet  1.03 4   1
+    XMTB        nfet  1.03 4   1
+    XMLS        plvt  8    2   2
+    XMLO        plvt  8    2   2
 }
 
-# unit wiring: drain, gate, source
-# Bodies are VSS for NMOS and VDD for PMOS. Dummies (DN, DP) sit on that rail.
+# wiring: drain, gate, source
+# An entry names a device, and every unit takes its nets, or a single unit
+# (XM1_2), which then overrides its device. Bodies are VSS for NMOS and VDD
+# for PMOS.
 set nets {
     XMBD        IB       IB       VDD
     XMBD2       IB       IB       VDD
     XMBN        vbn      IB       VDD
     XMND        vbn      vbn      VSS
     XMND2       vbn      vbn      VSS
-    XM1_1       OUTN     INP      cs
-    XM1_2       OUTN     INP      cs
-    XM2_1       OUTP     INN      cs
-    XM2_2       OUTP     INN      cs
+    XM1         OUTN     INP      cs
+    XM2         OUTP     INN      cs
     XMT         cs       tail     VSS
     XMTD        tail     tail     VSS
     XMA         tail     sqd      VDD
@@ -95,14 +89,10 @@ set nets {
     XMAD2       sqd      sqd      VDD
     XMAD3       sqd      sqd      VDD
     XMAD4       sqd      sqd      VDD
-    XM7_1       sqd      INP      tsn
-    XM7_2       sqd      INP      tsn
-    XM9_1       sqd      INN      tsp
-    XM9_2       sqd      INN      tsp
-    XM3_1       cord     INP      csn
-    XM3_2       cord     INP      csn
-    XM4_1       cord     INN      csp
-    XM4_2       cord     INN      csp
+    XM7         sqd      INP      tsn
+    XM9         sqd      INN      tsp
+    XM3         cord     INP      csn
+    XM4         cord     INN      csp
     XMB12       OUTN     cord     VDD
     XMB13       OUTP     cord     VDD
     XMB1        cord     cord     VDD
@@ -149,63 +139,61 @@ set nets {
     XMLO        CMO      CMO      VDD
 }
 
-# rows from the bottom: type, units from the left (+x adds space), tracks from the top
-# The input pair and both squaring pairs are cross-coupled quads over two rows,
-# and the beta mirror is split over two rows about XMB12 and XMB13, all with
-# dummies at their ends. Nets that share a track must not overlap along it. A
-# terminal on the row's rail drops to the tap strip instead of a track.
+# rows from the bottom: type, then units from the left
+# Each mention of a device places its next unit. -NAME is a dummy of NAME's
+# size tied to the row's rail, and +x leaves x um of space.
+# The input pair and both squaring pairs are cross-coupled quads over two
+# rows. The beta mirror has one unit of every diode in each of its four rows,
+# with XMB12 and XMB13 crossed in the middle. The bias diodes change places
+# from one IB row to the next.
 set rows {
-    n {tsp_XMS tsp_XMCAP tsn_XMS tsn_XMCAP csp_XMS csp_XMCAP csn_XMS csn_XMCAP}
-      {{gtsp gtsn gcsp gcsn} {csp csn} {tsp} {tsn} {tsp_drv tsn_drv csp_drv csn_drv}}
-    n {tsp_XMLB tsp_XML XMND +2.06 tsn_XMLB tsn_XML XMTA +2.06 csp_XMLB csp_XML XMTB +2.06 csn_XMLB csn_XML XMND2}
-      {{VDD} {tsp_drv tsn_drv ta csp_drv tb csn_drv} {gtsp gtsn gcsp gcsn} {vbn}}
-    n {+22.55 XMT XMTD XMA1 XMA2 XMB2C XMB1C}
-      {{tail} {cs} {OUTP} {OUTN} {VCM} {sense} {CMO} {ta tb}}
-    n {DN95 XM1_1 XM2_1 DN125 XM7_1 XM9_1 DN125}
-      {{INP} {INN} {OUTN OUTP sqd} {cs tsn tsp}}
-    n {DN95 XM2_2 XM1_2 DN125 XM9_2 XM7_2 DN125}
-      {{INP} {INN} {OUTP sqd} {OUTN tsn} {cs tsp}}
-    n {DN115 XM3_1 XM4_1 DN115 csp_XMF tsp_XMF}
-      {{INP} {INN tsp} {cord csp_drv} {csn} {csp} {tsp_drv}}
-    n {DN115 XM4_2 XM3_2 DN115 csn_XMF tsn_XMF}
-      {{INP tsn} {INN} {cord csn_drv} {csp} {csn} {tsn_drv}}
-    p {DP44 tsp_XMB tsn_XMB XMBD XMBN XMBD2 csp_XMB csn_XMB DP44 XMLS XMLO}
-      {{IB} {tsp_drv tsn_drv vbn csp_drv csn_drv} {sense} {CMO}}
-    p {DP24 XMB1 XMB2 XMB12 XMB3 XMB4 DP24 DP42 XMAD1 XMAD2 XMA XMAD3 XMAD4 DP42}
-      {{cord} {OUTN} {sqd} {tail}}
-    p {DP24 XMB5 XMB6 XMB13 XMB7 XMB8 DP24 XMC1 XMC2}
-      {{cord} {OUTP} {CMI} {OUTN}}
+    n {csp_XML csp_XMS csp_XMCAP csn_XML csn_XMS csn_XMCAP tsp_XML tsp_XMS tsp_XMCAP tsn_XML tsn_XMS tsn_XMCAP XMTD XMT}
+    n {+2.2 csp_XMLB XMND +6.22 csn_XMLB XMND2 +5.92 tsp_XMLB +10.96 tsn_XMLB +4.7 XMTA XMTB}
+    n {-XM1 XM1 XM2 -XM2 XM7 XM9 -XM9 XMA1 XMA2}
+    n {-XM2 XM2 XM1 -XM1 XM9 XM7 -XM7 XMB1C XMB2C}
+    n {-XM3 XM3 XM4 -XM4 csp_XMF tsp_XMF}
+    n {-XM4 XM4 XM3 -XM3 csn_XMF tsn_XMF}
+    p {-tsp_XMB tsp_XMB tsn_XMB XMBD XMBN XMBD2 -XMBD2 -XMAD1 XMAD1 XMAD2 XMA XMAD3 XMAD4 -XMAD4}
+    p {-tsp_XMB tsp_XMB tsn_XMB XMBN XMBD2 XMBD csp_XMB csp_XMB csn_XMB -csn_XMB}
+    p {-tsp_XMB tsp_XMB tsn_XMB XMBD2 XMBD XMBN csp_XMB csn_XMB csn_XMB -csn_XMB}
+    p {-XMB1 XMB1 XMB2 XMB3 XMB4 XMB12 XMB13 XMB5 XMB6 XMB7 XMB8 -XMB8 XMC1 XMC2 -XMC2}
+    p {-XMB1 XMB1 XMB2 XMB3 XMB4 XMB13 XMB12 XMB5 XMB6 XMB7 XMB8 -XMB8 XMC2 XMC1 -XMC1}
+    p {-XMB1 XMB1 XMB2 XMB3 XMB4 XMB13 XMB12 XMB5 XMB6 XMB7 XMB8 -XMB8 XMLS XMLO -XMLO}
+    p {-XMB1 XMB1 XMB2 XMB3 XMB4 XMB12 XMB13 XMB5 XMB6 XMB7 XMB8 -XMB8 XMLO XMLS -XMLS}
 }
 
-# metal3 columns across rows: net, unit, offset from its centre
+# metal3 columns across rows: net, x
 set columns {
-    VSS      tsp_XMS     -0.67
-    VDD      tsp_XMS      0.13
-    tsp      XM9_1        3.0
-    gtsp     tsp_XMS      2.0
-    tsp_drv  tsp_XMS      4.5
-    tsn      XM9_1       -3.5
-    gtsn     tsn_XMS      3.0
-    tsn_drv  tsn_XMS      4.3
-    csp      csp_XMS      0.6
-    gcsp     csp_XMS      2.6
-    csp_drv  csp_XMS      4.6
-    csn      csn_XMS      0.6
-    gcsn     csn_XMS      2.6
-    csn_drv  csn_XMS      5.0
-    vbn      XMBN        -1.2
-    INP      XM1_1        0
-    INN      XM2_1        0.2
-    cs       XMT         -1.14
-    tail     XMTD        -0.5
-    ta       XMA1         0.28
-    tb       XMB2C        1.69
-    OUTP     XM2_1       -3.37
-    OUTN     XM1_1       -3.13
-    cord     XM1_1        1.57
-    sqd      XM9_1        -1.3
-    sense    XMLS        -1.6
-    CMO      XMLO        -1.0
+    VSS      0.3
+    VDD      1.2
+    gcsp     2.5
+    cord     9.5
+    OUTN     12.0
+    OUTP     13.0
+    gcsn     18.5
+    cs       21.5
+    csp      24.0
+    csn      24.9
+    vbn      26.0
+    INP      27.3
+    INN      28.2
+    IB       30.0
+    csp_drv  31.5
+    csn_drv  32.4
+    gtsp     34.4
+    sqd      36.5
+    tsp_drv  40.5
+    tsn_drv  41.4
+    tsp      47.9
+    tsn      48.8
+    gtsn     50.2
+    sense    56.3
+    tail     59.5
+    CMI      61.0
+    CMO      63.3
+    VCM      65.0
+    ta       66.6
+    tb       67.6
 }
 
 # probed inner nets
@@ -229,6 +217,7 @@ set half_track 0.16
 set half_stub 0.13
 set half_column 0.2
 set column_space 0.8
+set track_space 0.3
 set gap(n) 0.36
 set gap(p) 0.0
 
@@ -275,92 +264,150 @@ set contact(p) 0.32
 load gm_cell
 drc off
 
-foreach {name model w l units} $sizes {
-    set size($name) [list $model [expr {double($w) / $units}] $l]
+# units and their wiring
+foreach {device model w l units} $devices {
+    set unit_names {}
+    for {set i 1} {$i <= $units} {incr i} {
+        lappend unit_names [expr {$units == 1 ? $device : "${device}_$i"}]
+    }
+    set unit_list($device) $unit_names
+    set size($device) [list $model [expr {double($w) / $units}] $l]
 }
 foreach {name drain gate source} $nets {
-    set wiring($name) [list $drain $gate $source]
+    set given($name) [list $drain $gate $source]
+}
+foreach device [array names unit_list] {
+    if {![info exists given($device)]} { error "$device has no nets" }
+    foreach unit $unit_list($device) {
+        set wiring($unit) [expr {[info exists given($unit)] ? $given($unit) : $given($device)}]
+    }
 }
 
-# placement, row by row
-set y 0.0
+# placement along each row
 set width 0.0
 set row 0
-set terminals {}
 set dummy 0
-foreach {type units tracks} $rows {
+foreach {type units} $rows {
+    set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     set x 0.0
-    set wmin 1e9
     set placed {}
-    foreach unit $units {
-        if {[string index $unit 0] eq "+"} {
-            set x [expr {$x + $unit}]
+    foreach token $units {
+        if {[string index $token 0] eq "+"} {
+            set x [expr {$x + $token}]
             continue
         }
-        if {[info exists wiring($unit)]} {
-            set name $unit
-            regsub {_[0-9]+$} $unit {} device
-            if {![info exists size($device)]} { set device $unit }
-        } else {
-            set device $unit
-            set name ${unit}_[incr dummy]
-            set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
+        if {[string index $token 0] eq "-"} {
+            set device [string range $token 1 end]
+            set name dummy_[incr dummy]
             set wiring($name) [list $rail $rail $rail]
+        } else {
+            set device $token
+            set unit_names $unit_list($device)
+            if {$unit_names eq ""} { error "$device has no unit left for row $row" }
+            set name [lindex $unit_names 0]
+            set unit_list($device) [lrange $unit_names 1 end]
         }
         lassign $size($device) model w l
-        set bodytype [string index $model 0]
-        if {$bodytype ne $type} { error "$unit is not of the row's type $type" }
-        set wmin [expr {min($wmin, $w)}]
+        if {[string index $model 0] ne $type} { error "$device is not of the row's type $type" }
         set span [expr {$l + 2 * $margin($type)}]
-        lappend placed [list $name $model $w $l $x $span]
+        lappend placed [list $name $model $w $l $x]
+        set unit_x($name) [expr {$x + $span / 2.0}]
         set x [expr {$x + $span + $gap($type)}]
     }
-    set rowwidth [expr {$x - $gap($type)}]
-    set width [expr {max($width, $rowwidth)}]
-
-    # tap strip, track band, devices
-    set tap_y [expr {$y + 0.3}]
-    set count [llength $tracks]
-    set below [expr {0.34 + ($count - 1) * $pitch - $wmin}]
-    set base [expr {max($tap_y + 0.16 + 0.2 + 0.18 + $below, $tap_y + 0.9)}]
-    set base [on_grid $base]
-    set band_top [expr {$base + $wmin - 0.34}]
-    set i 0
-    foreach track $tracks {
-        foreach net $track {
-            if {[info exists track_of($row,$net)]} { error "$net twice in row $row" }
-            set track_of($row,$net) [expr {$band_top - $i * $pitch}]
-        }
-        incr i
-    }
-    set row_tap($row) $tap_y
+    set width [expr {max($width, $x - $gap($type))}]
     set row_type($row) $type
+    set row_units($row) $placed
+    incr row
+}
+set rowcount $row
+foreach device [array names unit_list] {
+    if {$unit_list($device) ne ""} { error "$device: [join $unit_list($device)] not placed" }
+}
 
-    set top 0.0
-    foreach entry $placed {
-        lassign $entry name model w l x0 span
-        box [on_grid $x0]um [on_grid [expr {$base - $lift($type)}]]um [on_grid $x0]um [on_grid [expr {$base - $lift($type)}]]um
+# terminals: net, x, and whether it is a drain or source or the gate
+for {set row 0} {$row < $rowcount} {incr row} {
+    set terminals($row) {}
+    foreach entry $row_units($row) {
+        lassign $entry name model w l
+        set cx $unit_x($name)
+        set reach [expr {$l / 2.0 + 0.145}]
+        lassign $wiring($name) drain gate source
+        lappend terminals($row) [list $drain [expr {$cx - $reach}] sd] [list $source [expr {$cx + $reach}] sd] [list $gate $cx gate]
+    }
+}
+
+# metal3 column places
+foreach {net x} $columns {
+    set column_x($net) $x
+}
+
+# metal2 tracks, packed left to right
+# A net's track runs from its leftmost to its rightmost terminal and on to its
+# column. Tracks are numbered from the top of the band down.
+for {set row 0} {$row < $rowcount} {incr row} {
+    set rail [expr {$row_type($row) eq "n" ? "VSS" : "VDD"}]
+    array unset reach_of
+    foreach terminal $terminals($row) {
+        lassign $terminal net x
+        if {$net ne $rail} { lappend reach_of($net) $x }
+    }
+    set segments {}
+    foreach net [array names reach_of] {
+        if {[info exists column_x($net)]} { lappend reach_of($net) $column_x($net) }
+        set xs [lsort -real $reach_of($net)]
+        lappend segments [list [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $net]
+        lappend rows_of($net) $row
+    }
+    set ends {}
+    foreach segment [lsort -real -index 0 $segments] {
+        lassign $segment x1 x2 net
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + $track_space > $x1} { incr index }
+        if {$index == [llength $ends]} { lappend ends $x2 } else { lset ends $index $x2 }
+        set track_index($row,$net) $index
+        set track_span($row,$net) [list $x1 $x2]
+    }
+    set track_count($row) [llength $ends]
+}
+set missing {}
+foreach net [lsort [array names rows_of]] {
+    if {[llength $rows_of($net)] > 1 && ![info exists column_x($net)]} {
+        lappend missing "$net (rows [join $rows_of($net)])"
+    }
+}
+if {$missing ne ""} { error "no column for [join $missing {, }]" }
+
+# rows upwards: tap strip, track band, devices
+# Units in a row share the top of their diffusion, so the track band below it
+# may reach under the wider ones.
+set y 0.0
+for {set row 0} {$row < $rowcount} {incr row} {
+    set type $row_type($row)
+    set wmax 0.0
+    foreach entry $row_units($row) { set wmax [expr {max($wmax, [lindex $entry 2])}] }
+    set tap_y [expr {$y + 0.3}]
+    set band [expr {0.88 + ($track_count($row) - 1) * $pitch}]
+    set diffusion_top [on_grid [expr {$tap_y + max($band, 0.9 + $wmax)}]]
+    set row_tap($row) $tap_y
+
+    foreach entry $row_units($row) {
+        lassign $entry name model w l x0
+        set y0 [on_grid [expr {$diffusion_top - $w - $lift($type)}]]
+        box [on_grid $x0]um ${y0}um [on_grid $x0]um ${y0}um
         # Gates are contacted on top only, so that drain and source drops pass below.
         magic::gencell sky130::[dict get $models $model] $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
-        set cx [expr {$x0 + $span / 2.0}]
-        set unit_x($name) $cx
-        set reach [expr {$l / 2.0 + 0.145}]
-        set gate_y [expr {$base + $w + $contact($type)}]
-        lassign $wiring($name) drain gate source
-        lappend terminals [list $row $drain [expr {$cx - $reach}] [expr {$base + $w}] sd]
-        lappend terminals [list $row $source [expr {$cx + $reach}] [expr {$base + $w}] sd]
-        lappend terminals [list $row $gate $cx $gate_y gate]
-        set top [expr {max($top, $gate_y + 0.21)}]
     }
-    set y [expr {$top + 0.35}]
-    if {$type eq "n" && [lindex $rows [expr {3 * $row + 3}]] eq "p"} {
+    set row_top($row) $diffusion_top
+    foreach key [array names track_index $row,*] {
+        set track_of($key) [expr {$diffusion_top - 0.34 - $track_index($key) * $pitch}]
+    }
+    set y [expr {$diffusion_top + $contact($type) + 0.21 + 0.35}]
+    if {$type eq "n" && $row + 1 < $rowcount && $row_type([expr {$row + 1}]) eq "p"} {
         set well_bottom [expr {$y + 0.3}]
         set y [expr {$y + 0.8}]
     }
-    incr row
 }
 set height $y
-set rowcount $row
 
 # tap strips across the whole cell
 for {set row 0} {$row < $rowcount} {incr row} {
@@ -369,52 +416,39 @@ for {set row 0} {$row < $rowcount} {incr row} {
 rect nwell -0.4 $well_bottom [expr {$width + 0.4}] [expr {$height + 0.4}]
 
 # metal1 drops to tracks and taps
-foreach terminal $terminals {
-    lassign $terminal row net x y kind
+for {set row 0} {$row < $rowcount} {incr row} {
     set rail [expr {$row_type($row) eq "n" ? "VSS" : "VDD"}]
-    if {$net eq $rail} {
-        set end $row_tap($row)
-    } elseif {[info exists track_of($row,$net)]} {
-        set end $track_of($row,$net)
-        if {$kind eq "sd" && $end > $y - 0.18} {
-            error "row $row: track of $net lies above a drain or source at $x"
+    set start(sd) $row_top($row)
+    set start(gate) [expr {$row_top($row) + $contact($row_type($row))}]
+    foreach terminal $terminals($row) {
+        lassign $terminal net x kind
+        if {$net eq $rail} {
+            set end $row_tap($row)
+        } else {
+            set end $track_of($row,$net)
+            square via1 $x $end 0.13
+            set end [expr {$end - 0.18}]
         }
-        square via1 $x $end 0.13
-        set end [expr {$end - 0.18}]
-        lappend spans($row,$net) $x
-    } else {
-        error "row $row: $net has no track"
+        rect m1 [expr {$x - $half_stub}] $end [expr {$x + $half_stub}] $start($kind)
     }
-    rect m1 [expr {$x - $half_stub}] [expr {min($end, $y)}] [expr {$x + $half_stub}] [expr {max($end, $y)}]
+}
+
+# metal2 tracks
+foreach key [array names track_of] {
+    lassign $track_span($key) x1 x2
+    set yt $track_of($key)
+    rect m2 $x1 [expr {$yt - $half_track}] $x2 [expr {$yt + $half_track}]
 }
 
 # metal3 columns
-foreach {net unit offset} $columns {
-    set column_x($net) [expr {$unit_x($unit) + $offset}]
-}
-foreach key [array names track_of] {
-    lassign [split $key ,] row net
-    if {![info exists spans($row,$net)]} { error "row $row: track of $net has no terminal" }
-    lappend rows_of($net) $row
-}
-set missing {}
-foreach net [lsort [array names rows_of]] {
-    if {[llength $rows_of($net)] > 1 && ![info exists column_x($net)]} {
-        lappend missing "$net (rows [lsort -integer $rows_of($net)])"
-    }
-}
-if {$missing ne ""} { error "no column for [join $missing {, }]" }
 foreach net [array names column_x] {
     set x $column_x($net)
-    set low 1e9
-    set high -1e9
+    set stops {}
     if {[info exists rows_of($net)]} {
         foreach row $rows_of($net) {
             set yt $track_of($row,$net)
-            lappend spans($row,$net) $x
             square via2 $x $yt 0.14
-            set low [expr {min($low, $yt)}]
-            set high [expr {max($high, $yt)}]
+            lappend stops $yt
         }
     }
     for {set row 0} {$row < $rowcount} {incr row} {
@@ -424,12 +458,13 @@ foreach net [array names column_x] {
             square via1 $x $yt 0.13
             rect m2 [expr {$x - 0.19}] [expr {$yt - 0.19}] [expr {$x + 0.19}] [expr {$yt + 0.19}]
             square via2 $x $yt 0.14
-            set low [expr {min($low, $yt)}]
-            set high [expr {max($high, $yt)}]
+            lappend stops $yt
         }
     }
-    set column_span($net) [list $low $high]
-    rect m3 [expr {$x - $half_column}] [expr {$low - 0.2}] [expr {$x + $half_column}] [expr {$high + 0.2}]
+    if {$stops eq ""} { error "column of $net meets no track" }
+    set stops [lsort -real $stops]
+    set column_span($net) [list [lindex $stops 0] [lindex $stops end]]
+    rect m3 [expr {$x - $half_column}] [expr {[lindex $stops 0] - 0.2}] [expr {$x + $half_column}] [expr {[lindex $stops end] + 0.2}]
 }
 set faults {}
 foreach a [lsort [array names column_x]] {
@@ -441,32 +476,11 @@ foreach a [lsort [array names column_x]] {
         }
     }
 }
-
-# metal2 tracks
-foreach key [array names spans] {
-    lassign [split $key ,] row net
-    set xs [lsort -real $spans($key)]
-    set x1 [expr {[lindex $xs 0] - 0.2}]
-    set x2 [expr {[lindex $xs end] + 0.2}]
-    set yt $track_of($row,$net)
-    lappend segments($row,$yt) [list $x1 $x2 $net]
-    rect m2 $x1 [expr {$yt - $half_track}] $x2 [expr {$yt + $half_track}]
-}
-foreach key [array names segments] {
-    set previous ""
-    foreach segment [lsort -real -index 0 $segments($key)] {
-        if {$previous ne "" && [lindex $segment 0] < [lindex $previous 1] + 0.3} {
-            lappend faults "row [lindex [split $key ,] 0]: tracks of [lindex $previous 2] and [lindex $segment 2] meet"
-        }
-        set previous $segment
-    }
-}
-
 if {$faults ne ""} { error [join $faults "\n"] }
 
 # labels
 proc net_label {net text} {
-    global column_x column_span rows_of track_of spans
+    global column_x column_span rows_of track_of track_span
     if {[info exists column_x($net)]} {
         set x $column_x($net)
         set y [lindex $column_span($net) 0]
@@ -474,7 +488,7 @@ proc net_label {net text} {
     } else {
         set row [lindex $rows_of($net) 0]
         set y $track_of($row,$net)
-        set x [lindex [lsort -real $spans($row,$net)] 0]
+        set x [expr {[lindex $track_span($row,$net) 0] + 0.2}]
         set layer m2
     }
     box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
