@@ -145,7 +145,8 @@ set nets {
 # The input pair and both squaring pairs are cross-coupled quads over two
 # rows. The beta mirror has one unit of every diode in each of its four rows,
 # with XMB12 and XMB13 crossed in the middle. The bias diodes change places
-# from one IB row to the next.
+# from one IB row to the next. The spaces in the second row put each XMLB
+# drain under the column of its shunt gate.
 set rows {
     n {csp_XML csp_XMS csp_XMCAP csn_XML csn_XMS csn_XMCAP tsp_XML tsp_XMS tsp_XMCAP tsn_XML tsn_XMS tsn_XMCAP XMTD XMT}
     n {+2.2 csp_XMLB XMND +6.22 csn_XMLB XMND2 +5.92 tsp_XMLB +10.96 tsn_XMLB +4.7 XMTA XMTB}
