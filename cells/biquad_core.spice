@@ -12,8 +12,8 @@ xgm3 VDD VSS OUTP OUTN n1n n1p VCM ib3 CMO1 CMI1 gm_cell   $ feedback, outputs c
 xgm4 VDD VSS n1p n1n n1n n1p VCM ib4 CMO1 CMI1 gm_cell     $ damping, outputs crossed
 
 * range banks
-xbank1 n1p n1n RANGE VSS cap_bank wfixed=14.28 lfixed=14.28 wswitched=20.39 lswitched=20.39  $ 0.42 pF fixed, 5 x 0.84 pF switched a side
-xbank2 OUTP OUTN RANGE VSS cap_bank wfixed=6.51 lfixed=6.51 wswitched=28.02 lswitched=28.02 $ 89 fF fixed, 5 x 1.59 pF switched a side
+xbank1 n1p n1n RANGE VSS cap_bank wfixed=7.6 lfixed=7.6 wswitched=20.39 lswitched=20.39  $ 0.12 pF fixed, 5 x 0.84 pF switched a side
+xbank2 OUTP OUTN RANGE VSS cap_bank wfixed=2 lfixed=2 wswitched=28.02 lswitched=28.02 $ 9 fF fixed, the least MIM, 5 x 1.59 pF switched a side
 
 * wire loads
 cw_n1p  n1p  VSS 15f $ wire estimate

@@ -10,8 +10,12 @@ XMND  VBN   VBN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 p
 XMND2 VBN   VBN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS bias, unit 2 of 2
 
 * input pair
-XM1   OUTN  INP   cs   VSS sky130_fd_pr__nfet_01v8 w=1.9 l=7 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ K about 28 uA/V^2 for Gm = sqrt(2*K*I0) = 11 uS
-XM2   OUTP  INN   cs   VSS sky130_fd_pr__nfet_01v8 w=1.9 l=7 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ K matched to M1
+* Each device is two units of 0.95 um, as drawn for the common-centroid quad.
+* The narrow units have about 15 % less K than one 1.9 um device.
+XM1A  OUTN  INP   cs   VSS sky130_fd_pr__nfet_01v8 w=0.95 l=7 ad=0.2755 as=0.2755 pd=2.48 ps=2.48  $ K about 26 uA/V^2 with its twin, for Gm = sqrt(2*K*I0) = 12 uS
+XM1B  OUTN  INP   cs   VSS sky130_fd_pr__nfet_01v8 w=0.95 l=7 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XM2A  OUTP  INN   cs   VSS sky130_fd_pr__nfet_01v8 w=0.95 l=7 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XM2B  OUTP  INN   cs   VSS sky130_fd_pr__nfet_01v8 w=0.95 l=7 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 
 * tail: alpha = 1/4 of the squaring current, turned around
 XMT   cs    tail  VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ low overdrive so cs keeps its headroom at ss, 0 C
@@ -23,14 +27,18 @@ XMAD3 sqd   sqd   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 p
 XMAD4 sqd   sqd   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4 of 4
 
 * tail squaring pair: K*(V0 +- vid)^2, sources on the other input shifted by Vt + V0
-XM7   sqd   INP   tsn  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=7 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ effective K of the pair, which runs at lower current density and higher Vsb; 2.5 um gave the least Gm error
-XM9   sqd   INN   tsp  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=7 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ matched to M7
+XM7A  sqd   INP   tsn  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ effective K of the pair, which runs at lower current density and higher Vsb; 2 x 1.25 um gave the least Gm error
+XM7B  sqd   INP   tsn  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XM9A  sqd   INN   tsp  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XM9B  sqd   INN   tsp  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 Xtsp  VDD VSS INP tsp IB VBN gtsp gtsp shifter wf=1.25 lf=14
 Xtsn  VDD VSS INN tsn IB VBN gtsn gtsn shifter wf=1.25 lf=14
 
 * correction pair: K*(Vc +- vid)^2, Vc = sqrt(I0/K)
-XM3   cord  INP   csn  VSS sky130_fd_pr__nfet_01v8 w=2.3 l=7 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ effective K of the pair again; 2.3 um gave the least error at each output
-XM4   cord  INN   csp  VSS sky130_fd_pr__nfet_01v8 w=2.3 l=7 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ matched to M3
+XM3A  cord  INP   csn  VSS sky130_fd_pr__nfet_01v8 w=1.15 l=7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ effective K of the pair again; 2 x 1.15 um gave the least error at each output
+XM3B  cord  INP   csn  VSS sky130_fd_pr__nfet_01v8 w=1.15 l=7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XM4A  cord  INN   csp  VSS sky130_fd_pr__nfet_01v8 w=1.15 l=7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XM4B  cord  INN   csp  VSS sky130_fd_pr__nfet_01v8 w=1.15 l=7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 Xcsp  VDD VSS INP csp IB VBN gcsp gcsp shifter wf=1.15 lf=7
 Xcsn  VDD VSS INN csn IB VBN gcsn gcsn shifter wf=1.15 lf=7
 

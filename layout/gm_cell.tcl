@@ -64,8 +64,8 @@ set devices {
     XMA2        nfet  0.5  6   1
     XMB1C       nfet  0.5  6   1
     XMB2C       nfet  0.5  6   1
-    XMTA        nfet  1.03 4   1
-    XMTB        nfet  1.03 4   1
+    XMTA        nfet  0.97 4   1
+    XMTB        nfet  0.97 4   1
     XMLS        plvt  8    2   2
     XMLO        plvt  8    2   2
 }

@@ -11,6 +11,10 @@ from meas import common
 BEGIN = "* listing begin"
 END = "* listing end"
 
+# below any real bias: 1 nV across the channel, 1 fA through it
+TIED_VDS = 1e-9
+TIED_ID = 1e-15
+
 HEADER = re.compile(r"^(\S+):$")
 MODEL = re.compile(r"^\s+model\s+=\s+(\S+)$")
 VALUE = re.compile(r"^\s+([a-z_]\w*)\s+(\S+)$", re.IGNORECASE)
@@ -95,13 +99,15 @@ def select(devices, under="m.xdut.", skip=()):
     """Devices whose name starts with `under`, less those set aside.
 
     Returns the kept devices and the number set aside by name (any `skip`
-    text in the name) and as MOS capacitors or dummies (vds and id both
-    exactly zero, which only a drain tied to its own source gives).
+    text in the name) and as MOS capacitors or dummies (a drain tied to its
+    own source). An extracted dummy reads a few 1e-16 V and 1e-26 A rather
+    than zero, so anything under TIED_VDS and TIED_ID counts as tied.
     """
     chosen = [d for d in devices if d.name.startswith(under.lower())]
     named = [d for d in chosen if any(s.lower() in d.name for s in skip)]
     rest = [d for d in chosen if d not in named]
-    tied = [d for d in rest if d.values["vds"] == 0 and d.values["id"] == 0]
+    tied = [d for d in rest
+            if abs(d.values["vds"]) < TIED_VDS and abs(d.values["id"]) < TIED_ID]
     kept = [d for d in rest if d not in tied]
     return kept, len(named), len(tied)
 

@@ -101,3 +101,17 @@ def test_cli_fails_when_every_device_is_set_aside():
 def test_parse_rejects_bad_listings(name):
     with pytest.raises(sat.ListingError):
         load(name)
+
+
+def test_an_extracted_dummy_with_rounding_is_set_aside():
+    dummy = sat.Device("m.xdut.xcore.xgm4.x57.msky130_fd_pr__pfet_01v8_lvt",
+                       values={"vds": -2.22045e-16, "vdsat": 0.0351, "vgs": 0.0, "id": 4.03588e-26})
+    kept, _, tied = sat.select([dummy])
+    assert (kept, tied) == ([], 1)
+
+
+def test_an_off_device_with_leakage_is_kept():
+    device = sat.Device("m.xdut.xcore.xgm1.xota.xmc1.msky130_fd_pr__pfet_01v8_lvt",
+                        values={"vds": 0.4, "vdsat": 0.05, "vgs": 0.0, "id": 1e-12})
+    kept, _, tied = sat.select([device])
+    assert (kept, tied) == ([device], 0)
