@@ -252,3 +252,49 @@ mismatch between the output sources and the input pair's drain current
 shows as a common-mode error of that current over the loop's
 transconductance. A stage that follows must accept about 50 mV of common
 mode about VCM (3 sigma).
+
+## The drawn pairs lost 8 % of Gm in their narrow units
+
+The first extraction of gm_cell read 3.72 % Gm error at ff, 0 C against
+2.34 % on the schematic, and Gm(0) of 11.08 uS at tt against 12.02 uS. The gm
+bench is a DC sweep, so capacitance could not explain it. The layout draws
+each device of the input pair and of both squaring pairs as two units for the
+common-centroid quads (0.95, 1.25 and 1.15 um), and BSIM4 gives these narrow
+units about 15 % less K than one device of twice the width. A schematic with
+the same units read exactly the extracted figures (3.72 % and 11.08 uS), so
+the schematic now carries the units as drawn.
+
+Gm had to come back without upsetting the balance of the squaring pairs,
+which the Gm error is very sensitive to. Wider units at the same ratios
+(1.1, 1.45 and 1.335 um) gave 5.7 % at ff, 0 C, and a sweep of the two
+squaring widths around them found nothing under 4.99 %. Shorter units
+(l = 6 um) gave 4.8 % at best. Raising I0 from 2.3 to 2.73 uA (six units of
+the reference diode's eleven in the bias turnaround, in place of five) gives
+Gm(0) of 12.06 uS at tt and a Gm error of 3.05 % at worst (ss, 70 C) on the
+schematic, and power rises from 240 to 272 uW at tt.
+
+The narrow units also change the correction current, so the DDA tails went
+from 1.03 to 0.97 um to put the common mode back on VCM. The start-up bench
+on the schematic then settles both nodes between 0.2 mV below and 3.6 mV
+above VCM over the five corners.
+
+## Centring on the extracted core
+
+With gm_cell extracted in all four positions, the ac bench at tt read the
+figures below. The extracted wiring added about 230 fF a side at node 1,
+where three cells drive and two listen, and raised Q. Node 1's fixed MIM
+gave that back, and node 2's fixed MIM went down to the least the kit draws
+(2 um by 2 um, 9 fF), which raises the cutoff by about 3 %. Figures are from
+`signoff sim signoff/sassafras_biquad.toml ac --corner tt` on the extracted
+core.
+
+| Fixed MIM, node 1 / node 2 | fc_1m_khz | q_1m | fc_250k_khz | q_250k |
+|---|---|---|---|---|
+| 14.28 um / 6.51 um, I0 = 2.3 uA | 865.8 | 0.763 | 225.5 | 0.715 |
+| 14.28 um / 6.51 um, I0 = 2.73 uA | 945.7 | 0.765 | 246.3 | 0.715 |
+| 8.25 um / 2 um | 979.2 | 0.713 | 248.3 | 0.701 |
+| 7.6 um / 2 um (present) | 979.3 | 0.708 | 248.3 | 0.700 |
+
+The cutoff of the 1 MHz range now sits 2.1 % low at tt, and node 2 has no
+fixed capacitance left to trim. A later change that adds capacitance at
+node 2 must be paid for in Gm.
