@@ -109,3 +109,10 @@ def run(name, compute, argv):
     for figure, value in figures:
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def differential_output(path):
+    """Time and v(outp) - v(outn) of a transient raw file."""
+    data = load(path)
+    time = vector(data, "time", path)
+    return time, vector(data, "v(outp)", path) - vector(data, "v(outn)", path)

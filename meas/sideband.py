@@ -41,10 +41,7 @@ def sidebands(signal, tone_cycles, ripple_cycles):
 
 
 def measure(path, tone, ripple):
-    data = common.load(path)
-    time = common.vector(data, "time", path)
-    signal = (common.vector(data, "v(outp)", path)
-              - common.vector(data, "v(outn)", path))
+    time, signal = common.differential_output(path)
     count, tone_cycles = common.coherent_record(time, tone, path)
     _, ripple_cycles = common.coherent_record(time, ripple, path)
     try:

@@ -38,10 +38,7 @@ def distortion(signal, cycles, harmonics=9):
 
 
 def measure(path, f0, harmonics):
-    data = common.load(path)
-    time = common.vector(data, "time", path)
-    signal = (common.vector(data, "v(outp)", path)
-              - common.vector(data, "v(outn)", path))
+    time, signal = common.differential_output(path)
     count, cycles = common.coherent_record(time, f0, path)
     try:
         return distortion(signal[:count], cycles, harmonics)

@@ -38,30 +38,48 @@ adds three times each node's capacitance through the banks.
 
 Worst case over the five corners of the specification (tt; ss at 1.62 V, 0 C
 and 70 C; ff at 1.98 V, 0 C and 70 C), from `signoff run
-signoff/sassafras_biquad.toml` on the schematic netlists. Every figure below
-is from the schematic: nothing is drawn or extracted yet, and the model does
-not exist yet.
+signoff/sassafras_biquad.toml`. Every row ran with the extracted gm_cell in
+all four transconductor positions and with the bias block and the banks as
+schematics (the top is never drawn, so its wires stay as 15 fF estimates).
+The specification asks for one extracted core beside three schematic ones,
+and for the PSRR, noise and CMFB rows on the schematic. Four extracted cores
+carry more parasitics than that, so we judge every row on them.
 
 | Row | Specification | Result | Where | Source |
 |---|---|---|---|---|
-| Cutoff, 1 MHz range | 650 to 1350 kHz | 855 to 1084 kHz | ss_hot, ff_cold | schematic |
-| Cutoff, 250 kHz range | 162.5 to 337.5 kHz | 207 to 312 kHz | ss_hot, ff_cold | schematic |
-| THD, 100 mV peak, fc/5, 1 MHz range | at most -38 dBc (stretch -45) | -59.9 dBc | ss_hot | schematic |
-| THD, 100 mV peak, fc/5, 250 kHz range | at most -38 dBc (stretch -45) | -59.8 dBc | ss_hot | schematic |
-| Gm error over +-150 mV, each output and the difference | at most 5 % | 2.94 % | ss_hot | schematic |
-| Differential PSRR at 100 kHz, 20 mismatch samples a corner | at least 40 dB (stretch 50) | 46.7 dB | ss_hot | schematic |
-| Output noise, 10 Hz to 2 MHz, 1 MHz range | at most 400 uVrms | 233 uVrms | ff_hot | schematic .noise |
-| CMFB phase margin, node 1 and node 2, both ranges | at least 55 deg | 58.4 deg | ff_cold | schematic |
-| Power, tt, 1.8 V, 1 MHz range | at most 300 uW | 239 uW | tt | schematic |
-| In-band gain at fc/5 after power-up | -1 to +1 dB | -0.25 dB | ss_hot | schematic |
-| Least Vds - Vdsat at 0 and +-150 mV DC | at least 0 mV | 78.5 mV | ss_cold | schematic |
-| Settling after a 10 us VDD ramp | at most 50 us | 21.9 us | ss_hot | schematic |
-| Level-shift loop phase margin (project row) | at least 55 deg | 71.7 deg | ff_hot | schematic |
+| Cutoff, 1 MHz range | 650 to 1350 kHz | 851 to 1091 kHz (979 kHz at tt) | ss_hot, ff_cold | extracted core |
+| Cutoff, 250 kHz range | 162.5 to 337.5 kHz | 197 to 303 kHz (248 kHz at tt) | ss_hot, ff_cold | extracted core |
+| THD, 100 mV peak, fc/5, 1 MHz range | at most -38 dBc (stretch -45) | -63.2 dBc | ff_cold | extracted core |
+| THD, 100 mV peak, fc/5, 250 kHz range | at most -38 dBc (stretch -45) | -65.1 dBc | ss_hot | extracted core |
+| Gm error over +-150 mV, each output and the difference | at most 5 % | 3.05 % | ss_hot | extracted core |
+| Differential PSRR at 100 kHz | at least 40 dB (stretch 50) | 63.9 dB | ss_hot | extracted core |
+| Differential PSRR at 100 kHz, 200 mismatch samples a corner | at least 40 dB (stretch 50) | 51.4 dB | ss_hot | extracted core |
+| Output noise, 10 Hz to 2 MHz, 1 MHz range | at most 400 uVrms | 246 uVrms | ss_hot | extracted core, .noise |
+| CMFB phase margin, node 1 and node 2, both ranges | at least 55 deg | 72.8 deg | ff_hot | extracted core |
+| Power, tt, 1.8 V, 1 MHz range | at most 300 uW | 272 uW | tt | extracted core |
+| In-band gain at fc/5 after power-up | -1 to +1 dB | -0.23 dB | ss_hot | extracted core |
+| Least Vds - Vdsat at 0 and +-150 mV DC | at least 0 mV | 75 mV | ss_hot | extracted core |
+| Settling after a 10 us VDD ramp | at most 50 us | 22.9 us | ss_hot | extracted core |
 | Model cutoff against the transistors | at most 3 % | not built | | |
+| Level-shift loop phase margin (project row) | at least 55 deg | 71.3 deg | ff_hot | shifter schematic |
+| Supply sidebands, 10 mV of 100 kHz ripple at 1.62 V (project row) | at most -66 dBc | -63.9 dBc, missed | ss_hot | extracted core |
 
-The plain PSRR row reads the 180 dB floor of its measurement, because the
-schematic is symmetric. Only the mismatch row bounds the PSRR. The stretch
-PSRR of 50 dB is missed by 6 of 200 samples.
+At tt on the extracted core the ac bench fits Q = 0.708 on the 1 MHz range
+and 0.700 on the 250 kHz range. The drawn core alone, from `signoff run
+signoff/gm_cell.toml`, passes Magic's full DRC and the kit's KLayout deck,
+matches its schematic in LVS, and reads a Gm error of 3.05 % at worst
+(ss_hot) on its extraction. It measures 69.4 um by 73.5 um, and signoff
+reports gm_cell.area_um2 = 5184 with the n-well margin.
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
+The picture is generated from the built GDS by layout/plot.py (`make plot`).
+
+The sideband row is the project's own and is missed at the slow corners on
+the extracted core. doc/design_notes.md gives the cause and the attempts,
+and signoff/pending keeps the row open. The records under doc/records/ hold
+the mismatch runs (THD with HD2, offset) and the crossing corners, each with
+the command that made it.
 
 ## Ports
 
@@ -78,13 +96,12 @@ PSRR of 50 dB is missed by 6 of 200 samples.
 
 | Stage | State |
 |---|---|
-| Specification | locked limits in signoff/sassafras_biquad.limits.toml |
+| Specification | locked limits in signoff/sassafras_biquad.limits.toml and signoff/gm_cell.limits.toml |
 | Schematic | transconductor, CMFB, shifters, bias, banks and top |
-| Schematic simulation | every locked row at five corners; all met but the model row |
+| Layout of the core | gm_cell drawn by layout/gm_cell.tcl from the kit's device generators |
+| DRC, LVS, extraction | gm_cell clean and matched, capacitance extracted |
+| Extracted simulation | every locked row at five corners on the extracted gm_cell; all met but the model row |
 | Verilog-A model | not started |
-| Layout of the core | not started |
-| DRC, LVS, extraction | not started |
-| Extracted simulation | not started |
 | Datasheet | not started |
 
 signoff/pending lists every row and part that is not met or not built, with
@@ -94,23 +111,30 @@ and doc/design_notes.md the failures met while designing.
 ## Use
 
 ```
-make          # every bench once at the typical corner, then the table of rows
-make test     # pytest, then signoff run on signoff/sassafras_biquad.toml, then the open items
+make            # the layout, then every bench once at the typical corner and the table of rows
+make layout     # gm_cell into build/layout (.mag and .gds)
+make test       # pytest, the layout, signoff run on every configuration in signoff/, then the open items
+make mismatch   # the mismatch record under doc/records/ (outside CI)
+make crossings  # the crossing-corner record under doc/records/ (outside CI)
+make plot       # doc/gm_cell_layout.png from the built GDS
 ```
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT, Python 3 with
-numpy, scipy and pytest (requirements.txt), and `signoff`, the project's
-sign-off tool. `make test` runs it whole on every configuration in signoff/.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means every failure is on the pending list.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
+$PDK_ROOT, Python 3 with numpy, scipy and pytest (requirements.txt), and
+`signoff`, the project's sign-off tool. `make test` runs it whole on every
+configuration in signoff/ and took CI_TIME on 8 cores. The last line of
+each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means every failure is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block: shifter, ota, cmfb, gm_cell, bias, cap_bank, biquad_core, biquad |
+| layout/ | the Magic Tcl script that draws gm_cell, and the script that draws its picture |
 | benches/ | ngspice decks, one a figure |
 | meas/ | Python measurements that the benches call (raw reader, THD, Gm error, cutoff, PSRR, Tian's loop gain, settling, saturation) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the filter, kind models; the drawn core, kind analog), the locked limits and the pending list |
+| records/ | configurations of the records outside CI (mismatch, crossing corners) |
 | tests/ | pytest; cases/ for inputs the project writes, faults/ for planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the layout picture and the records |

@@ -241,16 +241,16 @@ corner.
 
 ## Offset and common mode under mismatch
 
-The mismatch record (`make mismatch`, 20 fixed-seed samples, schematic) puts
-the differential output offset within 11.5 mV at tt (sigma 6.3 mV) and
-12.1 mV at ss, 70 C, so the record's own 10 mV bar is missed by a few
-samples at every corner. The common mode of the outputs moves further,
-between 26.8 mV below VCM and 34.6 mV above at tt (sigma 17 mV). The
+The mismatch record (`make mismatch`, 20 fixed-seed samples, extracted
+gm_cell) puts the differential output offset within 11.9 mV at tt (sigma
+6.8 mV) and 12.6 mV at ss, 70 C, so the record's own 10 mV bar is missed by
+a few samples at every corner. The common mode of the outputs moves further,
+between 37.7 mV below VCM and 41.4 mV above at tt (sigma 22 mV). The
 specification has no row on either. The CMFB sense pairs run at W/L = 1/12
 for the node 1 loop's margin, so their transconductance is low, and any
 mismatch between the output sources and the input pair's drain current
 shows as a common-mode error of that current over the loop's
-transconductance. A stage that follows must accept about 50 mV of common
+transconductance. A stage that follows must accept about 70 mV of common
 mode about VCM (3 sigma).
 
 ## The drawn pairs lost 8 % of Gm in their narrow units
@@ -298,3 +298,48 @@ core.
 The cutoff of the 1 MHz range now sits 2.1 % low at tt, and node 2 has no
 fixed capacitance left to trim. A later change that adds capacitance at
 node 2 must be paid for in Gm.
+
+## Supply sidebands on the extracted core
+
+On the extracted core the sideband row is missed at the slow corners. A full
+`signoff run signoff/sassafras_biquad.toml` read -63.9 dBc at ss, 70 C and
+-65.0 dBc at ss, 0 C, against -75.4 dBc at tt and -78.5 dBc or better at ff.
+The same netlists with gm_cell as schematic read -67.2 dBc at ss, 70 C, so
+the extraction costs about 3 dB.
+
+To find what carries the ripple we fed groups of devices from a second,
+ripple-free 1.62 V node in a copy of the schematic and ran the sideband bench
+at ss, 70 C (a diagnosis only, never part of the design). A mirror's diode
+and outputs must move together, or the mirror itself makes the ripple.
+
+| Devices on the quiet supply | Sidebands |
+|---|---|
+| none | -66.7 dBc |
+| common-mode sources XMC1, XMC2 with the CMFB loads XMLS, XMLO | -70.5 dBc |
+| beta mirror, all ten devices | -70.1 dBc |
+| alpha mirror | -67.8 dBc |
+| IB diodes with the shifters' sources | -67.7 dBc |
+| bias block | -67.3 dBc |
+
+The largest share comes in through the output current sources. Their Vsd is
+VDD less VCM, so their current follows the ripple. The CMFB loop of node 2,
+one cell's sense pairs against the 2 pF load, crosses at 189 kHz on the
+1 MHz range at ss, 70 C (cmfb bench, extracted core), so at 100 kHz its loop
+gain is only about two and it removes little of the common-mode ripple. The integrators' Gm then moves with their
+input common mode. The extracted capacitance at the outputs lowers that
+loop's crossover further, which fits the 3 dB that the extraction costs.
+
+Three more attempts were run on the schematic at ss, 70 C, beside the three
+above.
+
+| Attempt | Sidebands | Least cmfb_pm |
+|---|---|---|
+| present design | -67.2 dBc | 69.5 deg |
+| 4: beta mirror at 24/6 um | -68.2 dBc | 69.9 deg |
+| 5: XMC1, XMC2, XMLS, XMLO at 12/3 um | -67.4 dBc | 53.2 deg |
+| 6: both | -68.5 dBc | 53.7 deg |
+
+None of them buys the 2.1 dB that the extracted core misses by while the CMFB
+keeps its margin, so the row stays open in signoff/pending with -63.9 dBc.
+A fix needs the output sources to stop following the supply, or more CMFB
+gain at node 2 at 100 kHz than one cell's sense pairs can give.
