@@ -310,7 +310,8 @@ the extraction costs about 3 dB.
 To find what carries the ripple we fed groups of devices from a second,
 ripple-free 1.62 V node in a copy of the schematic and ran the sideband bench
 at ss, 70 C (a diagnosis only, never part of the design). A mirror's diode
-and outputs must move together, or the mirror itself makes the ripple.
+and outputs must move together, or the mirror itself makes the ripple. These
+runs used the netlists just before the fixed MIM was trimmed.
 
 | Devices on the quiet supply | Sidebands |
 |---|---|
@@ -321,25 +322,41 @@ and outputs must move together, or the mirror itself makes the ripple.
 | IB diodes with the shifters' sources | -67.7 dBc |
 | bias block | -67.3 dBc |
 
-The largest share comes in through the output current sources. Their Vsd is
-VDD less VCM, so their current follows the ripple. The CMFB loop of node 2,
-one cell's sense pairs against the 2 pF load, crosses at 189 kHz on the
-1 MHz range at ss, 70 C (cmfb bench, extracted core), so at 100 kHz its loop
-gain is only about two and it removes little of the common-mode ripple. The integrators' Gm then moves with their
-input common mode. The extracted capacitance at the outputs lowers that
-loop's crossover further, which fits the 3 dB that the extraction costs.
+The largest shares come in through the output current sources, the
+common-mode sources with their CMFB loads and the beta mirror. Their Vsd is
+VDD less VCM, only 0.37 V at 1.62 V, so the ripple moves them along the bend
+of their output curve. It is not the common-mode ripple itself that moves
+Gm: the gm bench moves Gm(0) by only 0.04 % when the input and output common
+mode move by 20 mV together. The likely path is the output conductance of
+these sources, which changes with their Vsd near the knee and so modulates
+the damping and gain of both integrators. We have not shown that path
+directly.
 
-Three more attempts were run on the schematic at ss, 70 C, beside the three
-above.
+More attempts were run on the schematic at ss, 70 C, beside the three
+above, each a copy of the present cells with one change.
 
 | Attempt | Sidebands | Least cmfb_pm |
 |---|---|---|
 | present design | -67.2 dBc | 69.5 deg |
 | 4: beta mirror at 24/6 um | -68.2 dBc | 69.9 deg |
 | 5: XMC1, XMC2, XMLS, XMLO at 12/3 um | -67.4 dBc | 53.2 deg |
-| 6: both | -68.5 dBc | 53.7 deg |
+| 6: attempts 4 and 5 together | -68.5 dBc | 53.7 deg |
+| 7: XMC1, XMC2, XMLS, XMLO at 16/2 um | -67.8 dBc | 62.0 deg |
+| 8: beta mirror at 32/4 um | -67.7 dBc | 70.5 deg |
+| 9: attempts 7 and 8 together | -68.3 dBc | 63.1 deg |
+| 10: alpha mirror at 12/6 um | -67.2 dBc | |
+| 11: IB diodes and shifter sources at 20/10 um | -67.5 dBc | |
+| 12: bias turnaround and legs at 2/16 um | -67.2 dBc | |
+| 13: attempts 10, 11 and 12 together | -67.5 dBc | |
+
+The gm bench gives the supply sensitivity of one cell with its outputs held
+at VCM: Gm(0) moves by 8.2 % per volt at ss, 70 C on the schematic and
+9.4 % per volt on the extraction (1.60 against 1.64 V). Attempts 10 and 11
+together bring that down to 6.4 % per volt, yet the filter's sidebands
+hardly move, so the path through Gm itself is not the main one.
 
 None of them buys the 2.1 dB that the extracted core misses by while the CMFB
 keeps its margin, so the row stays open in signoff/pending with -63.9 dBc.
-A fix needs the output sources to stop following the supply, or more CMFB
-gain at node 2 at 100 kHz than one cell's sense pairs can give.
+A fix probably needs more Vsd for the output sources, which means a lower
+output common mode than the 1.25 V VCM, or sources whose output conductance
+does not follow the supply.
