@@ -184,4 +184,5 @@ the bench, row or test that now covers it, or the open item that will.
      - Wider PMOS sources with more Vsd to spare, and the beta mirror at
        l = 4 um so that its ratio does not follow the supply.
      - The sideband bench and the project row ``sideband`` (-66 dBc at most,
-       every corner).
+       every corner), met on the schematic and still open on the extracted
+       core at the slow corners (signoff/pending).

@@ -271,7 +271,8 @@ squaring widths around them found nothing under 4.99 %. Shorter units
 (l = 6 um) gave 4.8 % at best. Raising I0 from 2.3 to 2.73 uA (six units of
 the reference diode's eleven in the bias turnaround, in place of five) gives
 Gm(0) of 12.06 uS at tt and a Gm error of 3.05 % at worst (ss, 70 C) on the
-schematic, and power rises from 240 to 272 uW at tt.
+schematic. Power rises from 240 to 272 uW at tt (full `signoff run` on the
+extracted core).
 
 The narrow units also change the correction current, so the DDA tails went
 from 1.03 to 0.97 um to put the common mode back on VCM. The start-up bench
