@@ -116,3 +116,13 @@ def differential_output(path):
     data = load(path)
     time = vector(data, "time", path)
     return time, vector(data, "v(outp)", path) - vector(data, "v(outn)", path)
+
+
+def tone_spectrum(signal, cycles, what="tone"):
+    """|rfft| of a coherent record whose largest non-DC bin must be `cycles`."""
+    spectrum = np.abs(np.fft.rfft(signal))
+    peak = 1 + int(np.argmax(spectrum[1:]))
+    if peak != cycles or spectrum[cycles] == 0:
+        raise MeasError(f"the largest non-DC bin is {peak}, not the {what} "
+                        f"at bin {cycles}")
+    return spectrum

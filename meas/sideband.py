@@ -24,11 +24,7 @@ def sidebands(signal, tone_cycles, ripple_cycles):
         raise MeasError(f"the upper sideband falls at bin {upper_bin}, at or "
                         f"above Nyquist (bin {count / 2:g})")
 
-    spectrum = np.abs(np.fft.rfft(signal))
-    peak = 1 + int(np.argmax(spectrum[1:]))
-    if peak != tone_cycles or spectrum[tone_cycles] == 0:
-        raise MeasError(f"the largest non-DC bin is {peak}, not the tone "
-                        f"at bin {tone_cycles}")
+    spectrum = common.tone_spectrum(signal, tone_cycles)
 
     tone = spectrum[tone_cycles]
     lower = (spectrum[tone_cycles - ripple_cycles] / tone) ** 2

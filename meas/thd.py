@@ -22,11 +22,7 @@ def distortion(signal, cycles, harmonics=9):
         raise MeasError(f"harmonic {harmonics} falls at bin {top}, at or above "
                         f"Nyquist (bin {count / 2:g})")
 
-    spectrum = np.abs(np.fft.rfft(signal))
-    peak = 1 + int(np.argmax(spectrum[1:]))
-    if peak != cycles or spectrum[cycles] == 0:
-        raise MeasError(f"the largest non-DC bin is {peak}, not the "
-                        f"fundamental at bin {cycles}")
+    spectrum = common.tone_spectrum(signal, cycles, "fundamental")
 
     ratios = [(spectrum[order * cycles] / spectrum[cycles]) ** 2
               for order in range(2, harmonics + 1)]
