@@ -4,6 +4,7 @@ BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shif
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/gm_cell.mag
 
 .PHONY: all typical test pytest signoff pending mismatch crossings layout plot
 
@@ -47,61 +48,58 @@ CROSSINGS := x_ss_cold_1v80 x_ff_hot_1v62 x_ss_cold_1v98 x_ff_capHigh x_ss_capLo
 CROSSING_BENCHES := gm shifter sat ac cmfb startup function
 JOBS      ?= 4
 
+# One record section: heading, the command with its exit status, the log
+# lines that match a pattern, and the table. A failed run stays in the record.
+SECTION = section() { \
+	heading=$$1; command=$$2; pattern=$$3; folder=$$4; \
+	echo "$$command" >&2; \
+	$$command > $$folder.log 2>&1; status=$$?; \
+	printf '\n%s\n\nCommand: `%s` (exit %s)\n\n' "$$heading" "$$command" "$$status"; \
+	grep -E "$$pattern" $$folder.log | sed 's/^/    /'; \
+	[ $$status -eq 0 ] || tail -n 3 $$folder.log | sed 's/^/    /'; \
+	echo; \
+	if [ -f $$folder/spec/table.md ]; then cat $$folder/spec/table.md; else echo "No table was written."; fi; \
+}
+
 # 20 fixed-seed mismatch samples, THD at tt and ss_hot, offset at every corner
-mismatch: layout
-	@mkdir -p $(RECORDS) build/records/mismatch build/records/crossings
-	@out=$(RECORDS)/mismatch.md; \
-	echo "# Mismatch record" > $$out; \
-	echo "" >> $$out; \
-	echo "Written by \`make mismatch\` from the tables that signoff sim leaves; do not edit." >> $$out; \
+mismatch: $(LAYOUT)
+	@mkdir -p $(RECORDS) build/records/mismatch
+	@$(SECTION); \
+	out=$(RECORDS)/mismatch.md; \
+	printf '# Mismatch record\n\nWritten by `make mismatch` from the tables that signoff sim leaves; do not edit.\n' > $$out; \
 	for run in "thd_1m thd_250k:tt" "thd_1m thd_250k:ss_hot" "offset:tt,ss_cold,ss_hot,ff_cold,ff_hot"; do \
 		benches=$${run%%:*}; corners=$${run##*:}; \
 		folder=build/records/mismatch/$$(echo $$benches $$corners | tr ' ,' '__'); \
-		command="signoff sim records/mismatch.toml $$benches --corner $$corners --samples 20 -j $(JOBS) --out $$folder"; \
-		echo "$$command"; \
-		$$command > $$folder.log 2>&1 || { cat $$folder.log; exit 1; }; \
-		echo "" >> $$out; \
-		echo "## $$benches at $$corners" >> $$out; \
-		echo "" >> $$out; \
-		echo "Command: \`$$command\`" >> $$out; \
-		echo "" >> $$out; \
-		grep -E 'mismatch:|^Not a sign-off' $$folder.log | sed 's/^/    /' >> $$out; \
-		echo "" >> $$out; \
-		cat $$folder/spec/table.md >> $$out; \
-		cp $$folder/spec/values.csv $(RECORDS)/mismatch_$$(basename $$folder).csv; \
+		section "## $$benches at $$corners" \
+			"signoff sim records/mismatch.toml $$benches --corner $$corners --samples 20 -j $(JOBS) --out $$folder" \
+			'mismatch:|^Not a sign-off' $$folder >> $$out; \
+		if [ -f $$folder/spec/values.csv ]; then cp $$folder/spec/values.csv $(RECORDS)/mismatch_$$(basename $$folder).csv; fi; \
 	done
 
 # each block's shortest bench at the crossing corners, one table a corner
-crossings: layout
-	@mkdir -p $(RECORDS) build/records/mismatch build/records/crossings
-	@out=$(RECORDS)/crossings.md; \
-	echo "# Crossing corners" > $$out; \
-	echo "" >> $$out; \
-	echo "Written by \`make crossings\` from the tables that signoff sim leaves; do not edit." >> $$out; \
+crossings: $(LAYOUT)
+	@mkdir -p $(RECORDS) build/records/crossings
+	@$(SECTION); \
+	out=$(RECORDS)/crossings.md; \
+	printf '# Crossing corners\n\nWritten by `make crossings` from the tables that signoff sim leaves; do not edit.\n' > $$out; \
 	for corner in $(CROSSINGS); do \
 		folder=build/records/crossings/$$corner; \
-		command="signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out $$folder"; \
-		echo "$$command"; \
-		$$command > $$folder.log 2>&1; status=$$?; \
-		echo "" >> $$out; \
-		echo "## $$corner" >> $$out; \
-		echo "" >> $$out; \
-		echo "Command: \`$$command\` (exit $$status)" >> $$out; \
-		echo "" >> $$out; \
-		grep -E '^Not a sign-off|error|failed' $$folder.log | sed 's/^/    /' >> $$out; \
-		echo "" >> $$out; \
-		if [ -f $$folder/spec/table.md ]; then cat $$folder/spec/table.md >> $$out; else echo "No table was written." >> $$out; fi; \
+		section "## $$corner" \
+			"signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out $$folder" \
+			'^Not a sign-off|error|failed' $$folder >> $$out; \
 	done
 
-# gm_cell into build/layout
+# gm_cell into build/layout, rebuilt only when its script changes
 # Magic exits with status 0 even when the script fails, so the recipe checks for the cell it writes.
-layout:
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/gm_cell.tcl
 	rm -rf build/layout
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null > build/layout.log 2>&1
-	@test -f build/layout/gm_cell.mag || { grep -i -A8 error build/layout.log; exit 1; }
+	@test -f $@ || { grep -i -A8 error build/layout.log; exit 1; }
 	@grep "^gm_cell:" build/layout.log
 
 # generated picture of the drawn core
-plot: layout
+plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py build/layout/gm_cell.gds doc/gm_cell_layout.png
