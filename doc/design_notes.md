@@ -361,3 +361,21 @@ keeps its margin, so the row stays open in signoff/pending with -63.9 dBc.
 A fix probably needs more Vsd for the output sources, which means a lower
 output common mode than the 1.25 V VCM, or sources whose output conductance
 does not follow the supply.
+
+## Checks that the drawn core upset
+
+Three checks failed on the first full run with gm_cell extracted, none of
+them in the circuit.
+
+- The saturation row read -40.6 mV at ff, 70 C. Its worst device was a PMOS
+  dummy, which the extraction gives 2e-16 V across its channel and 4e-26 A
+  rather than exactly zero, so meas.sat no longer took it for a tied device.
+  It now sets aside anything under 1 nV and 1 fA, with a test for both sides
+  of that line, and the row reads 75 mV at worst.
+- The alpha fault was not caught in the filter's configuration, because that
+  configuration had no build line and simulated the layout built before the
+  patch. Both configurations now rebuild the layout in the patched copy.
+- Running `make mismatch` and `make crossings` at once broke two corners of
+  the crossing record, since each rebuilt build/layout under the other's
+  runs. The layout is now a file target that is rebuilt only when its script
+  changes, and the records were run again one after the other.
