@@ -4,7 +4,7 @@ Written by `make mismatch` from the tables that signoff sim leaves; do not edit.
 
 ## thd_1m thd_250k at tt
 
-Command: `signoff sim records/mismatch.toml thd_1m thd_250k --corner tt --samples 20 -j 4 --out build/records/mismatch/thd_1m_thd_250k_tt`
+Command: `signoff sim records/mismatch.toml thd_1m thd_250k --corner tt --samples 20 -j 6 --out build/records/mismatch/thd_1m_thd_250k_tt` (exit 0)
 
     thd_1m tt mismatch: thd_db=-69.119..-51.862(sigma 5.24), hd2_db=-73.667..-51.874(sigma 6.62), hd3_db=-77.683..-59.943(sigma 5.4)
     thd_250k tt mismatch: thd_db=-72.519..-51.903(sigma 6.46), hd2_db=-74.578..-51.933(sigma 7.12), hd3_db=-85.642..-63.535(sigma 5.84)
@@ -23,7 +23,7 @@ Command: `signoff sim records/mismatch.toml thd_1m thd_250k --corner tt --sample
 
 ## thd_1m thd_250k at ss_hot
 
-Command: `signoff sim records/mismatch.toml thd_1m thd_250k --corner ss_hot --samples 20 -j 4 --out build/records/mismatch/thd_1m_thd_250k_ss_hot`
+Command: `signoff sim records/mismatch.toml thd_1m thd_250k --corner ss_hot --samples 20 -j 6 --out build/records/mismatch/thd_1m_thd_250k_ss_hot` (exit 0)
 
     thd_1m ss_hot mismatch: thd_db=-67.057..-53.633(sigma 4.09), hd2_db=-73.812..-54.115(sigma 6.53), hd3_db=-69.268..-61.219(sigma 2.04)
     thd_250k ss_hot mismatch: thd_db=-66.546..-54.017(sigma 3.91), hd2_db=-80.485..-54.618(sigma 7.68), hd3_db=-69.592..-62.633(sigma 2.07)
@@ -42,7 +42,7 @@ Command: `signoff sim records/mismatch.toml thd_1m thd_250k --corner ss_hot --sa
 
 ## offset at tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-Command: `signoff sim records/mismatch.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 4 --out build/records/mismatch/offset_tt_ss_cold_ss_hot_ff_cold_ff_hot`
+Command: `signoff sim records/mismatch.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 6 --out build/records/mismatch/offset_tt_ss_cold_ss_hot_ff_cold_ff_hot` (exit 0)
 
     offset tt mismatch: offset_mv=-10.524..11.883(sigma 6.84), common_mv=-37.651..41.405(sigma 22.3)
     offset ss_cold mismatch: offset_mv=-10.823..12.5(sigma 7.09), common_mv=-35.541..45.93(sigma 23.2)
