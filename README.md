@@ -122,7 +122,7 @@ make plot       # doc/gm_cell_layout.png from the built GDS
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
 $PDK_ROOT, Python 3 with numpy, scipy and pytest (requirements.txt), and
 `signoff`, the project's sign-off tool. `make test` runs it whole on every
-configuration in signoff/, and `bash .ci/run` took 4 min 8 s on 8 cores in a clean clone. The last line of
+configuration in signoff/, and `bash .ci/run` took 4 min 32 s on 8 cores in a clean clone. The last line of
 each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means every failure is on the pending list.
 
