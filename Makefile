@@ -1,17 +1,18 @@
 CONFIG  := signoff/sassafras_biquad.toml
 NAME    := sassafras_biquad
-BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shifter
+BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shifter model
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
+MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending mismatch crossings layout plot
+.PHONY: all typical test pytest signoff pending mismatch crossings layout model plot
 
 all: typical
 
 # whole filter at the typical corner, then one table of every row
-typical: layout
+typical: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt > /dev/null 2>&1 || echo "bench $$bench did not run"; \
 	done
@@ -22,8 +23,8 @@ typical: layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# pytest, the drawn core, every configuration, then the open items
-test: pytest layout
+# pytest, the drawn core and the model, every configuration, then the open items
+test: pytest layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -34,7 +35,7 @@ test: pytest layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 
 pending:
@@ -99,6 +100,13 @@ $(LAYOUT): layout/gm_cell.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null > build/layout.log 2>&1
 	@test -f $@ || { grep -i -A8 error build/layout.log; exit 1; }
 	@grep "^gm_cell:" build/layout.log
+
+# Verilog-A biquad, compiled for ngspice
+model: $(MODEL)
+
+$(MODEL): model/biquad.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # generated picture of the drawn core
 plot: $(LAYOUT)
