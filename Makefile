@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending mismatch crossings layout model plot
+.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg layout model plot
 
 all: typical
 
@@ -59,7 +59,9 @@ SECTION = section() { \
 	grep -E "$$pattern" $$folder.log | sed 's/^/    /'; \
 	[ $$status -eq 0 ] || tail -n 3 $$folder.log | sed 's/^/    /'; \
 	echo; \
-	if [ -f $$folder/spec/table.md ]; then cat $$folder/spec/table.md; else echo "No table was written."; fi; \
+	if [ ! -f $$folder/spec/table.md ]; then echo "No table was written."; \
+	elif [ $$(wc -l < $$folder/spec/table.md) -le 2 ]; then echo "The run judged no rows."; \
+	else cat $$folder/spec/table.md; fi; \
 }
 
 # 20 fixed-seed mismatch samples, THD at tt and ss_hot, offset at every corner
@@ -89,6 +91,45 @@ crossings: $(LAYOUT)
 			"signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out $$folder" \
 			'^Not a sign-off|error|failed' $$folder >> $$out; \
 	done
+
+# THD against amplitude on the model at tt, with transistor points beside it
+thd-amplitude: $(LAYOUT) $(MODEL)
+	@mkdir -p $(RECORDS) build/records/model
+	@$(SECTION); \
+	out=$(RECORDS)/thd_amplitude.md; folder=build/records/model/thd_amplitude; \
+	printf '# THD against amplitude\n\nWritten by `make thd-amplitude` from the run folder; do not edit.\n' > $$out; \
+	section "## tt" \
+		"signoff sim records/model.toml thd_amplitude --corner tt --out $$folder" \
+		'^Not a sign-off' $$folder >> $$out; \
+	$(PYTHON) -m model.records report thd $$folder/spec/thd_amplitude/tt >> $$out \
+		&& cp $$folder/spec/thd_amplitude/tt/thd_amplitude.csv $(RECORDS)/thd_amplitude.csv \
+		|| echo "No figures: the run above failed." >> $$out
+
+# 2^16-point output spectra on the model at tt, one tone and two tones, both ranges
+spectra: $(LAYOUT) $(MODEL)
+	@mkdir -p $(RECORDS) build/records/model
+	@$(SECTION); \
+	out=$(RECORDS)/spectra.md; folder=build/records/model/spectra; \
+	printf '# Long output spectra\n\nWritten by `make spectra` from the run folder; do not edit.\n' > $$out; \
+	section "## tt" \
+		"signoff sim records/model.toml spectra --corner tt --out $$folder" \
+		'^Not a sign-off' $$folder >> $$out; \
+	$(PYTHON) -m model.records report spectra $$folder/spec/spectra/tt >> $$out \
+		|| echo "No figures: the run above failed." >> $$out
+
+# the bias-leg fault planted in a copy, cutoff and function rows at every corner
+BIAS_LEG := build/records/bias_leg
+bias-leg: $(LAYOUT) $(MODEL)
+	@rm -rf $(BIAS_LEG) && mkdir -p $(BIAS_LEG)/tree/build $(RECORDS)
+	@git ls-files -z | xargs -0 cp --parents -t $(BIAS_LEG)/tree
+	@cp -r build/layout build/model $(BIAS_LEG)/tree/build/
+	@patch -s -d $(BIAS_LEG)/tree -p1 < tests/faults/bias_leg.patch
+	@$(SECTION); \
+	out=$(RECORDS)/bias_leg.md; \
+	printf '# Bias-leg fault\n\nWritten by `make bias-leg`; do not edit. The patch tests/faults/bias_leg.patch is applied to a copy of the project, and the cutoff, function and model benches run there at every corner.\n' > $$out; \
+	section "## Every corner, with the patch" \
+		"env -C $(BIAS_LEG)/tree signoff sim signoff/sassafras_biquad.toml ac function model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out ../run" \
+		'^Not a sign-off' $(BIAS_LEG)/run >> $$out
 
 # gm_cell into build/layout, rebuilt only when its script changes
 # Magic exits with status 0 even when the script fails, so the recipe checks for the cell it writes.

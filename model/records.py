@@ -1,0 +1,341 @@
+"""Records that run on the model: THD against amplitude and long output spectra."""
+
+import argparse
+import csv
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from meas import common, raw, thd
+from meas.common import MeasError
+from model import characterise
+from model.characterise import SimulationError, simulate, read
+from model.fit import FitError
+
+ROOT = characterise.ROOT
+
+TONES = {"1m": 200e3, "250k": 50e3}
+
+MODEL_AMPLITUDES_MV = (10, 20, 50, 100, 150, 200, 250, 300, 350, 400)
+TRANSISTOR_AMPLITUDES_MV = (100, 200, 300)
+
+# long spectra: 2^16 points, 256 a period of fc/5
+POINTS = 2 ** 16
+STEP = {"1m": 19.53125e-9, "250k": 78.125e-9}
+SETTLE_PERIODS = 4
+
+# odd bin counts keep the tones and their products off each other's bins
+ONE_TONE_BINS = {"1m": 257, "250k": 257}
+TWO_TONE_BINS = {"1m": (251, 263), "250k": (251, 263)}
+TONE_MV = 100
+NOMINAL_HZ = {"1m": 1e6, "250k": 250e3}
+NOISE_SEED = 20261
+
+WORKERS = 3
+
+
+def tone_deck(band, per_side_mv):
+    """The thd bench of a range with its tone amplitude changed."""
+    body = characterise.bench_body(f"thd_{band}.sp")
+    body, count = re.subn(r"sin\(1\.25 (-?)50m ",
+                          lambda match: f"sin(1.25 {match[1]}{per_side_mv:g}m ", body)
+    if count != 2:
+        raise SimulationError(f"thd_{band}.sp: the two tone sources are not found")
+    return body
+
+
+def model_includes(folder, parameters):
+    card = folder / "model_card.spice"
+    card.write_text(characterise.model_card(parameters))
+    return [card]
+
+
+def transistor_includes(netlist):
+    return [netlist, ROOT / "cells" / "biquad.spice", ROOT / "cells" / "biquad_core.spice"]
+
+
+def run_thd(folder, band, amplitude_mv, header, includes):
+    simulate(folder, "thd", tone_deck(band, amplitude_mv / 2), header, includes)
+    path, _ = read(folder, "thd.raw")
+    return thd.measure(path, TONES[band], 9)["thd_db"]
+
+
+def thd_amplitude(folder, header, netlist, parameters):
+    """Rows of (range, amplitude_mv, source, thd_db)."""
+    includes = model_includes(folder, parameters)
+    jobs = []
+    for band in TONES:
+        for amplitude in MODEL_AMPLITUDES_MV:
+            jobs.append((band, amplitude, "model", includes))
+        for amplitude in TRANSISTOR_AMPLITUDES_MV:
+            jobs.append((band, amplitude, "extracted", transistor_includes(netlist)))
+
+    def run(job):
+        band, amplitude, source, files = job
+        where = folder / f"thd_{band}_{source}_{amplitude}mv"
+        return band, amplitude, source, run_thd(where, band, amplitude, header, files)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(run, jobs))
+
+
+def write_thd(folder, rows):
+    with open(folder / "thd_amplitude.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["range", "amplitude_mv", "source", "thd_db"])
+        for band, amplitude, source, value in rows:
+            writer.writerow([band, amplitude, source, f"{value:.3f}"])
+    found = {(band, amplitude, source): value for band, amplitude, source, value in rows}
+    for band, amplitude, source, value in rows:
+        print(f"thd_{band}_{source}_{amplitude}mv_db = {value:.4g}")
+    for band in TONES:
+        for amplitude in TRANSISTOR_AMPLITUDES_MV:
+            difference = found[(band, amplitude, "model")] - found[(band, amplitude, "extracted")]
+            print(f"thd_{band}_model_minus_extracted_{amplitude}mv_db = {difference:.4g}")
+
+
+# ---- long spectra ----------------------------------------------------------
+
+def input_noise(folder, header, includes):
+    """(frequency, input-referred density in V^2/Hz) of the model filter on the 1 MHz range."""
+    body = characterise.bench_body("noise.sp")
+    body = re.sub(r"(?s)\.control.*?\.endc", "\n".join([
+        ".control",
+        "noise v(outp,outn) vid dec 20 10 30Meg",
+        "setplot noise1",
+        "write noise.raw inoise_spectrum onoise_spectrum",
+        ".endc"]), body)
+    simulate(folder, "noise", body, header, includes)
+    path, data = read(folder, "noise.raw")
+    frequency = common.frequency(data, path)
+    density = np.real(common.vector(data, "inoise_spectrum", path)) ** 2
+    output = np.real(common.vector(data, "onoise_spectrum", path)) ** 2
+    band = frequency <= 2e6
+    total = np.trapezoid(output[band], frequency[band])
+    print(f"onoise_model_1m_uvrms = {np.sqrt(total) * 1e6:.4g}")
+    return frequency, density
+
+
+def noise_waveform(frequency, density, step, count, seed):
+    """Seeded Gaussian samples whose one-sided density follows density(frequency)."""
+    generator = np.random.default_rng(seed)
+    white = generator.standard_normal(count)
+    bins = np.fft.rfftfreq(count, step)
+    shape = np.interp(np.log(np.maximum(bins, frequency[0])), np.log(frequency), density)
+    spectrum = np.fft.rfft(white) * np.sqrt(shape / (2 * step))
+    spectrum[0] = 0
+    return np.fft.irfft(spectrum, count)
+
+
+def pwl_source(name, plus, minus, step, samples, start):
+    lines = [f"{name} {plus} {minus} pwl("]
+    times = start + step * np.arange(len(samples))
+    for index in range(0, len(samples), 8):
+        pairs = " ".join(f"{time:.9e} {value:.6e}" for time, value
+                         in zip(times[index:index + 8], samples[index:index + 8]))
+        lines.append(f"+ {pairs}")
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def spectrum_deck(band, tones_hz, noise_samples, settle):
+    """The thd bench of a range with one or two tones of TONE_MV peak differential
+    each and the seeded noise in series with the positive input."""
+    body = characterise.bench_body(f"thd_{band}.sp")
+    body, count = re.subn(r"(?m)^(vsrcp|vsrcn|rinp|rinn) .*\n", "", body)
+    if count != 4:
+        raise SimulationError(f"thd_{band}.sp: the tone sources and source resistors are not found")
+    half = TONE_MV / 2
+    lines = [f"vsrcp srcp 0 dc 1.25 sin(1.25 {half:g}m {tones_hz[0]:g})",
+             f"vsrcn srcn 0 dc 1.25 sin(1.25 -{half:g}m {tones_hz[0]:g})"]
+    plus, minus = "srcp", "srcn"
+    if len(tones_hz) == 2:
+        lines += [f"vsecondp secondp srcp sin(0 {half:g}m {tones_hz[1]:g})",
+                  f"vsecondn secondn srcn sin(0 -{half:g}m {tones_hz[1]:g})"]
+        plus, minus = "secondp", "secondn"
+    lines += [pwl_source("vnoise", "noisyp", plus, STEP[band], noise_samples, 0.0),
+              "rinp noisyp inp 1k",
+              f"rinn {minus} inn 1k"]
+    stop = settle + POINTS * STEP[band]
+    body, count = re.subn(r"tran \S+ \S+ \S+ \S+",
+                          f"tran {STEP[band]:g} {stop:.9g} {settle:.9g} {STEP[band]:g}", body)
+    if count != 1:
+        raise SimulationError(f"thd_{band}.sp: the tran line is not found")
+    return body + "\n" + "\n".join(lines) + "\n"
+
+
+def long_spectrum(folder, band, tones_bins, header, includes, noise):
+    step = STEP[band]
+    length = POINTS * step
+    tones_hz = [bins / length for bins in tones_bins]
+    settle = SETTLE_PERIODS / tones_hz[0]
+    settle = np.ceil(settle / step) * step
+    frequency, density = noise
+    samples = noise_waveform(frequency, density, step, POINTS + int(round(settle / step)) + 2,
+                             NOISE_SEED + len(tones_bins))
+    simulate(folder, "spectrum", spectrum_deck(band, tones_hz, samples, settle), header, includes)
+    path, data = read(folder, "thd.raw")
+    time, signal = common.differential_output(path)
+    count = POINTS
+    if len(signal) < count:
+        raise MeasError(f"{path}: {len(signal)} points, {count} needed")
+    signal = signal[:count]
+    spectrum = np.abs(np.fft.rfft(signal)) / (count / 2)
+    np.savez_compressed(folder / "spectrum.npz", frequency=np.fft.rfftfreq(count, step),
+                        magnitude=spectrum, tones=np.array(tones_hz))
+    return spectrum, tones_bins
+
+
+def spectrum_figures(spectrum, tones_bins, step, band_hz):
+    """SNDR over the whole record, THD (one tone) or IM3 (two tones), and the
+    mean noise density from 10 kHz to band_hz."""
+    power = spectrum ** 2 / 2
+    signal = sum(power[bins] for bins in tones_bins)
+    tone = signal / len(tones_bins)
+    if len(tones_bins) == 1:
+        fundamental = tones_bins[0]
+        products = [order * fundamental for order in range(2, 10) if order * fundamental < len(power)]
+        distortion = ("thd_dbc", sum(power[bins] for bins in products))
+    else:
+        low, high = tones_bins
+        products = [2 * low - high, 2 * high - low]
+        distortion = ("im3_dbc", max(power[bins] for bins in products))
+    resolution = 1 / (step * 2 * (len(power) - 1))
+    skipped = set(products) | set(tones_bins)
+    band = [bins for bins in range(int(np.ceil(10e3 / resolution)), int(band_hz / resolution))
+            if bins not in skipped]
+    density = np.mean(power[band]) / resolution
+    return {
+        "sndr_db": 10 * np.log10(signal / (power[1:].sum() - signal)),
+        distortion[0]: 10 * np.log10(distortion[1] / tone),
+        "noise_nv_rthz": np.sqrt(density) * 1e9,
+    }
+
+
+def spectra(folder, header, netlist, parameters):
+    includes = model_includes(folder, parameters)
+    noise = input_noise(folder / "noise", header, includes)
+    jobs = []
+    for band in TONES:
+        jobs.append((band, "one_tone", (ONE_TONE_BINS[band],)))
+        jobs.append((band, "two_tone", TWO_TONE_BINS[band]))
+
+    def run(job):
+        band, kind, bins = job
+        spectrum, _ = long_spectrum(folder / f"{kind}_{band}", band, bins, header, includes, noise)
+        return band, kind, spectrum_figures(spectrum, bins, STEP[band], NOMINAL_HZ[band])
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(run, jobs))
+    for band, kind, figures in results:
+        for name, value in figures.items():
+            print(f"{kind}_{band}_{name} = {value:.4g}")
+
+
+# ---- record tables -----------------------------------------------------------
+
+def figure_lines(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+PARAMETER_TABLE = (("gm", "Gm", 1e6, "uS"), ("a3", "a3", 1, "1/V^2"), ("a5", "a5", 1, "1/V^4"),
+                   ("go", "output conductance", 1e9, "nS"), ("cin", "input capacitance", 1e15, "fF"),
+                   ("cout", "output capacitance", 1e15, "fF"))
+
+
+def parameter_lines(folder):
+    figures = figure_lines(Path(folder) / "command.log")
+    missing = [name for name, *_ in PARAMETER_TABLE if name not in figures]
+    if missing:
+        raise MeasError(f"{folder}: no parameter {missing[0]} in command.log")
+    cells = [f"{label} {figures[name] * scale:.4g} {unit}" for name, label, scale, unit in PARAMETER_TABLE]
+    return ["", "Model parameters of one gm_cell at this corner: " + ", ".join(cells) + "."]
+
+
+def report_thd(folder):
+    rows = list(csv.DictReader(open(Path(folder) / "thd_amplitude.csv")))
+    if not rows:
+        raise MeasError(f"{folder}: thd_amplitude.csv holds no rows")
+    found = {(row["range"], int(row["amplitude_mv"]), row["source"]): float(row["thd_db"])
+             for row in rows}
+    lines = ["", "THD of the differential output at fc/5 (200 kHz and 50 kHz), in dBc. "
+             "The model is characterised on the extracted gm_cell at the same corner; "
+             "the transistor points run the filter with the extracted gm_cell and the "
+             "schematic bias and cap_bank.", "",
+             "| Amplitude (mV peak, differential) | 1 MHz model | 1 MHz extracted | difference "
+             "| 250 kHz model | 250 kHz extracted | difference |",
+             "|---|---|---|---|---|---|---|"]
+    for amplitude in MODEL_AMPLITUDES_MV:
+        cells = [str(amplitude)]
+        for band in TONES:
+            model = found.get((band, amplitude, "model"))
+            extracted = found.get((band, amplitude, "extracted"))
+            cells.append(f"{model:.1f}" if model is not None else "not run")
+            cells.append(f"{extracted:.1f}" if extracted is not None else "")
+            cells.append(f"{model - extracted:+.1f}" if model is not None and extracted is not None else "")
+        lines.append("| " + " | ".join(cells) + " |")
+    print("\n".join(lines + parameter_lines(folder)))
+
+
+def report_spectra(folder):
+    figures = figure_lines(Path(folder) / "command.log")
+    lines = ["", f"{POINTS} points a record, coherent, no window. Each tone is {TONE_MV} mV peak "
+             "differential; the two tones sit 12 bins apart around fc/5. Devices are silent in a "
+             "transient, so the noise is a seeded source in series with INP, shaped to the "
+             "input-referred density that the model's own .noise gives (1 MHz range settings). "
+             "SNDR counts every bin up to Nyquist; the noise density is the mean from 10 kHz "
+             "to the nominal cutoff.", "",
+             "| Record | Range | SNDR (dB) | THD or IM3 (dBc) | noise (nV/rtHz) |",
+             "|---|---|---|---|---|"]
+    for band, label in (("1m", "1 MHz"), ("250k", "250 kHz")):
+        for kind, distortion in (("one_tone", "thd_dbc"), ("two_tone", "im3_dbc")):
+            names = [f"{kind}_{band}_{name}" for name in ("sndr_db", distortion, "noise_nv_rthz")]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise MeasError(f"{folder}: no figure {missing[0]} in command.log")
+            values = [figures[name] for name in names]
+            lines.append(f"| {kind.replace('_', ' ')} | {label} | {values[0]:.1f} | "
+                         f"{values[1]:.1f} ({distortion[:3].upper()}) | {values[2]:.0f} |")
+    if "onoise_model_1m_uvrms" not in figures:
+        raise MeasError(f"{folder}: no figure onoise_model_1m_uvrms in command.log")
+    lines += ["", f"The model's .noise integrates to {figures['onoise_model_1m_uvrms']:.0f} uVrms "
+              "at the differential output from 10 Hz to 2 MHz on the 1 MHz range."]
+    print("\n".join(lines + parameter_lines(folder)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.records")
+    parser.add_argument("record", choices=["thd", "spectra", "report"])
+    parser.add_argument("which", nargs="?", choices=["thd", "spectra"])
+    parser.add_argument("folder", nargs="?")
+    options = parser.parse_args(argv)
+    try:
+        if options.record == "report":
+            if not options.which or not options.folder:
+                raise MeasError("usage: python3 -m model.records report thd|spectra FOLDER")
+            (report_thd if options.which == "thd" else report_spectra)(options.folder)
+            return 0
+        folder, header, netlist, vdd = characterise.environment()
+        parameters = characterise.characterise(folder / "characterisation", header, netlist, vdd)
+        for name in characterise.MODEL_PARAMETERS:
+            print(f"{name} = {parameters[name]:.6g}")
+        if options.record == "thd":
+            write_thd(folder, thd_amplitude(folder, header, netlist, parameters))
+        else:
+            spectra(folder, header, netlist, parameters)
+    except (SimulationError, FitError, MeasError, raw.RawError, OSError) as error:
+        print(f"model.records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
