@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 
-.PHONY: all typical test pytest signoff pending mismatch crossings layout plot
+.PHONY: all typical test pytest signoff pending mismatch crossings layout plot plots
 
 all: typical
 
@@ -103,3 +103,25 @@ $(LAYOUT): layout/gm_cell.tcl
 # generated picture of the drawn core
 plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py build/layout/gm_cell.gds doc/gm_cell_layout.png
+
+# ---- datasheet plots and the cutoff-spread budget -----------------------
+
+PLOTS      := build/records/plots
+THD_RECORD := $(RECORDS)/thd_amplitude.csv
+PLOT_AC    := signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out $(PLOTS)/ac
+PLOT_NOISE := signoff sim records/plots.toml noise_spectrum --corner tt --out $(PLOTS)/noise
+PLOT_PSRR  := signoff sim records/plots.toml psrr_sweep --corner tt --samples 20 -j $(JOBS) --out $(PLOTS)/psrr
+
+# Each step stops the target on failure and shows the end of its log.
+RUN = run() { echo "$$2" >&2; $$2 > $$1 2>&1 || { tail -n 5 $$1; exit 1; }; }
+
+# PNGs and doc/plots.md from their own runs. The THD record comes from the
+# model's records, and without it the target fails after drawing the rest.
+plots: $(LAYOUT)
+	@mkdir -p $(PLOTS)
+	@$(RUN); \
+	run $(PLOTS)/ac.log "$(PLOT_AC)"; \
+	run $(PLOTS)/noise.log "$(PLOT_NOISE)"; \
+	run $(PLOTS)/psrr.log "$(PLOT_PSRR)"
+	$(PYTHON) doc/plots.py --ac $(PLOTS)/ac --noise $(PLOTS)/noise --psrr $(PLOTS)/psrr --thd $(THD_RECORD) \
+		--ac-command "$(PLOT_AC)" --noise-command "$(PLOT_NOISE)" --psrr-command "$(PLOT_PSRR)"
