@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 
-.PHONY: all typical test pytest signoff pending mismatch crossings layout plot plots
+.PHONY: all typical test pytest signoff pending mismatch crossings layout plot plots cutoff-spread
 
 all: typical
 
@@ -125,3 +125,18 @@ plots: $(LAYOUT)
 	run $(PLOTS)/psrr.log "$(PLOT_PSRR)"
 	$(PYTHON) doc/plots.py --ac $(PLOTS)/ac --noise $(PLOTS)/noise --psrr $(PLOTS)/psrr --thd $(THD_RECORD) \
 		--ac-command "$(PLOT_AC)" --noise-command "$(PLOT_NOISE)" --psrr-command "$(PLOT_PSRR)"
+
+SPREAD         := build/records/cutoff_spread
+SPREAD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,x_tt_0c,x_tt_70c,x_ss_27c,x_ff_27c,x_tt_1v62,x_tt_1v98,x_tt_cap_high,x_tt_cap_low
+SPREAD_AC      := signoff sim records/cutoff_spread.toml ac --corner $(SPREAD_CORNERS) -j $(JOBS) --out $(SPREAD)/ac
+SPREAD_MIM     := signoff sim records/cutoff_spread.toml ac_mim --corner tt --out $(SPREAD)/mim
+
+# one term at a time from tt, the MIM varied in place, then the budget
+cutoff-spread: $(LAYOUT)
+	@mkdir -p $(RECORDS) $(SPREAD)
+	@$(RUN); \
+	run $(SPREAD)/ac.log "$(SPREAD_AC)"; \
+	run $(SPREAD)/mim.log "$(SPREAD_MIM)"
+	$(PYTHON) doc/cutoff_spread.py --ac $(SPREAD)/ac --mim $(SPREAD)/mim \
+		--ac-command "$(SPREAD_AC)" --mim-command "$(SPREAD_MIM)" > $(RECORDS)/cutoff_spread.md.new
+	mv $(RECORDS)/cutoff_spread.md.new $(RECORDS)/cutoff_spread.md
