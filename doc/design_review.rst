@@ -79,8 +79,8 @@ the bench, row or test that now covers it, or the open item that will.
      - costs margin
      - The budget was rebuilt from the kit's figures.
      - ``fc_1m`` and ``fc_250k`` at all five corners (cap high at ss, low
-       at ff); the datasheet's spread table is an open item
-       (``datasheet``).
+       at ff); the cutoff-spread record (``make cutoff-spread``) gives each
+       term on its own against those corners.
    * - 9
      - The schematic is symmetric, so the plain PSRR row reads rounding
        (300 dB) or an exact zero that stops the run.

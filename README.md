@@ -78,8 +78,11 @@ The picture is generated from the built GDS by layout/plot.py (`make plot`).
 The sideband row is the project's own and is missed at the slow corners on
 the extracted core. doc/design_notes.md gives the cause and the attempts,
 and signoff/pending keeps the row open. The records under doc/records/ hold
-the mismatch runs (THD with HD2, offset) and the crossing corners, each with
-the command that made it.
+the mismatch runs (THD with HD2, offset), the crossing corners and the
+cutoff-spread budget, each with the command that made it. doc/plots.md holds
+the datasheet plots (AC response at the five corners, output noise density,
+PSRR under mismatch), each with its source and command. The THD-against-amplitude
+plot waits for the model's record.
 
 ## Ports
 
@@ -117,10 +120,12 @@ make test       # pytest, the layout, signoff run on every configuration in sign
 make mismatch   # the mismatch record under doc/records/ (outside CI)
 make crossings  # the crossing-corner record under doc/records/ (outside CI)
 make plot       # doc/gm_cell_layout.png from the built GDS
+make plots      # datasheet plots under doc/ with their captions in doc/plots.md (outside CI)
+make cutoff-spread  # the cutoff-spread budget under doc/records/ (outside CI)
 ```
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
-$PDK_ROOT, Python 3 with numpy, scipy and pytest (requirements.txt), and
+$PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), and
 `signoff`, the project's sign-off tool. `make test` runs it whole on every
 configuration in signoff/, and `bash .ci/run` took 4 min 32 s on 8 cores in a clean clone. The last line of
 each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
