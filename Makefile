@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg layout model plot
+.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg cutoff-spread layout model plot plots
 
 all: typical
 
@@ -152,3 +152,40 @@ $(MODEL): model/biquad.va
 # generated picture of the drawn core
 plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py build/layout/gm_cell.gds doc/gm_cell_layout.png
+
+# ---- datasheet plots and the cutoff-spread budget -----------------------
+
+PLOTS      := build/records/plots
+THD_RECORD := $(RECORDS)/thd_amplitude.csv
+PLOT_AC    := signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out $(PLOTS)/ac
+PLOT_NOISE := signoff sim records/plots.toml noise_spectrum --corner tt --out $(PLOTS)/noise
+PLOT_PSRR  := signoff sim records/plots.toml psrr_sweep --corner tt --samples 20 -j $(JOBS) --out $(PLOTS)/psrr
+
+# Each step stops the target on failure and shows the end of its log.
+RUN = run() { echo "$$2" >&2; $$2 > $$1 2>&1 || { tail -n 5 $$1; exit 1; }; }
+
+# PNGs and doc/plots.md from their own runs. The THD record comes from the
+# model's records, and without it the target fails after drawing the rest.
+plots: $(LAYOUT)
+	@mkdir -p $(PLOTS)
+	@$(RUN); \
+	run $(PLOTS)/ac.log "$(PLOT_AC)"; \
+	run $(PLOTS)/noise.log "$(PLOT_NOISE)"; \
+	run $(PLOTS)/psrr.log "$(PLOT_PSRR)"
+	$(PYTHON) doc/plots.py --ac $(PLOTS)/ac --noise $(PLOTS)/noise --psrr $(PLOTS)/psrr --thd $(THD_RECORD) \
+		--ac-command "$(PLOT_AC)" --noise-command "$(PLOT_NOISE)" --psrr-command "$(PLOT_PSRR)"
+
+SPREAD         := build/records/cutoff_spread
+SPREAD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,x_tt_0c,x_tt_70c,x_ss_27c,x_ff_27c,x_tt_1v62,x_tt_1v98,x_tt_cap_high,x_tt_cap_low
+SPREAD_AC      := signoff sim records/cutoff_spread.toml ac --corner $(SPREAD_CORNERS) -j $(JOBS) --out $(SPREAD)/ac
+SPREAD_MIM     := signoff sim records/cutoff_spread.toml ac_mim --corner tt --out $(SPREAD)/mim
+
+# one term at a time from tt, the MIM varied in place, then the budget
+cutoff-spread: $(LAYOUT)
+	@mkdir -p $(RECORDS) $(SPREAD)
+	@$(RUN); \
+	run $(SPREAD)/ac.log "$(SPREAD_AC)"; \
+	run $(SPREAD)/mim.log "$(SPREAD_MIM)"
+	$(PYTHON) doc/cutoff_spread.py --ac $(SPREAD)/ac --mim $(SPREAD)/mim \
+		--ac-command "$(SPREAD_AC)" --mim-command "$(SPREAD_MIM)" > $(RECORDS)/cutoff_spread.md.new
+	mv $(RECORDS)/cutoff_spread.md.new $(RECORDS)/cutoff_spread.md
