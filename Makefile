@@ -164,8 +164,9 @@ PLOT_PSRR  := signoff sim records/plots.toml psrr_sweep --corner tt --samples 20
 # Each step stops the target on failure and shows the end of its log.
 RUN = run() { echo "$$2" >&2; $$2 > $$1 2>&1 || { tail -n 5 $$1; exit 1; }; }
 
-# PNGs and doc/plots.md from their own runs. The THD record comes from the
-# model's records, and without it the target fails after drawing the rest.
+# PNGs and doc/plots.md from their own runs. The THD record and the long
+# spectra come from the model's records (make thd-amplitude, make spectra), and
+# without the THD record the target fails after drawing the rest.
 plots: $(LAYOUT)
 	@mkdir -p $(PLOTS)
 	@$(RUN); \
@@ -173,6 +174,7 @@ plots: $(LAYOUT)
 	run $(PLOTS)/noise.log "$(PLOT_NOISE)"; \
 	run $(PLOTS)/psrr.log "$(PLOT_PSRR)"
 	$(PYTHON) doc/plots.py --ac $(PLOTS)/ac --noise $(PLOTS)/noise --psrr $(PLOTS)/psrr --thd $(THD_RECORD) \
+		--spectra build/records/model/spectra --spectra-command "signoff sim records/model.toml spectra --corner tt --out build/records/model/spectra" \
 		--ac-command "$(PLOT_AC)" --noise-command "$(PLOT_NOISE)" --psrr-command "$(PLOT_PSRR)"
 
 SPREAD         := build/records/cutoff_spread

@@ -59,8 +59,8 @@ the bench, row or test that now covers it, or the open item that will.
      - 0.4 pF budgeted at node 2 and 0.6 pF at node 1, with 0.1 pF and
        0.65 pF of fixed MIM; the MIM bottom plate is an estimate in the
        bank.
-     - ``fc_1m``, ``fc_250k``; later ``model_fc``, whose model measures the
-       node capacitance (open item ``model``).
+     - ``fc_1m``, ``fc_250k``; ``model_fc``, whose bench measures the
+       cells' input and output capacitance and the banks at every corner.
    * - 6
      - The power count left out the IB turnaround and the local bias legs.
      - costs margin
@@ -97,15 +97,15 @@ the bench, row or test that now covers it, or the open item that will.
      - No planted circuit fault moves a figure of the model, since the model
        characterises the same faulty cell.
      - blocks the fault requirement
-     - A second circuit fault, a doubled finger on one IB leg of the bias
-       block, with the model characterised on the specified I0.
-     - Open items ``model`` and ``fault_bias_leg``.
+     - A second circuit fault in the bias block, with the model
+       characterised on the specified I0 (finding 17 gives its size).
+     - The bias-leg ``[[fault]]`` (``spec:model_fc``).
    * - 12
      - A RANGE change is not charge-free: the floating bottom plates pull
        both nodes' common mode down by up to 0.8 V.
      - risk
      - RANGE is static; the datasheet gives the recovery time.
-     - Open item ``range_change_record``.
+     - The range-change record (``make range-change``) at tt and ss_hot.
    * - 13
      - The shifters' loops had no stability check. A tail shifter's second
        pole (its shunt gate behind the level-shift follower) sits near its
@@ -149,7 +149,9 @@ the bench, row or test that now covers it, or the open item that will.
      - blocks the fault requirement
      - One unit of gm2's IB leg drawn at w = 1.25 for 1, which moves fc by
        about 6 %, inside the cutoff rows and outside the model's 3 %.
-     - not built yet (open items ``model`` and ``fault_bias_leg``).
+     - The bias-leg ``[[fault]]`` (``spec:model_fc``, 6.3 to 7.4 % at the
+       five corners) and the bias-leg record, where ``fc_1m``, ``fc_250k``
+       and ``function`` stay met at every corner under the patch.
    * - 18
      - A cubic Gm term fitted over +-150 mV extrapolates past about 250 mV,
        where the correction pair leaves square law, so the model can't carry
@@ -158,7 +160,9 @@ the bench, row or test that now covers it, or the open item that will.
      - The model takes a3 and a5 from a sweep over +-400 mV and its THD
        record ends inside that range, with transistor points at 100, 200
        and 300 mV beside it.
-     - not built yet (open item ``model``).
+     - The model bench's fit (``tests/test_model_fit.py``) and the
+       THD-against-amplitude record (``make thd-amplitude``), which prints
+       the model's difference from the extracted core at each point.
    * - 19
      - The differential supply coupling of a symmetric cell is rounding,
        so a model term fitted to it would sit tens of dB from the
@@ -166,7 +170,8 @@ the bench, row or test that now covers it, or the open item that will.
      - risk to the model
      - Each side's coupling comes from the cell bench, the differential
        part from the fixed-seed mismatch samples of the PSRR row.
-     - not built yet (open item ``model``).
+     - The model bench (parameters ``gdd`` and ``gdd_diff``, the rms over
+       the PSRR row's 20 seeds) at every corner.
    * - 20
      - The plan's node capacitances left out the transistors of three joined
        cells at node 1, so the filter on transistors read Q = 0.77 on the

@@ -8,8 +8,11 @@ class FitError(Exception):
     pass
 
 
-# rms misfit of the odd transfer, as a share of the largest current
+# rms misfit of current/v, as a share of Gm
 TRANSFER_RESIDUAL = 2e-3
+
+# points this close to zero, as a share of the span, carry no weight
+NEAR_ZERO = 0.02
 
 # rms misfit in log of the noise density
 NOISE_RESIDUAL = 0.05
@@ -29,8 +32,11 @@ def _finite(name, *arrays):
 def odd_transfer(voltage, current, span):
     """(Gm, a3, a5) of current = Gm*(v - a3*v^3 - a5*v^5) over |v| <= span.
 
-    Even terms are fitted beside them so that an offset or a square term
-    does not leak into the odd ones. The sweep must reach span on both sides.
+    The misfit is weighted by 1/|v|, so that the fit follows the large-signal
+    transconductance current/v, which sets the distortion of a tone, at small
+    amplitudes as well as near the span. Even terms are fitted beside the odd
+    ones so that an offset or a square term does not leak into them. The sweep
+    must reach span on both sides.
     """
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -40,26 +46,26 @@ def odd_transfer(voltage, current, span):
     if voltage.min() > -span * 0.999 or voltage.max() < span * 0.999:
         raise FitError(f"transfer: the sweep covers {voltage.min():.3g} to "
                        f"{voltage.max():.3g} V, not +-{span:g} V")
-    inside = np.abs(voltage) <= span * 1.001
+    inside = (np.abs(voltage) <= span * 1.001) & (np.abs(voltage) >= span * NEAR_ZERO)
     if np.count_nonzero(inside) < TRANSFER_POINTS:
         raise FitError(f"transfer: {np.count_nonzero(inside)} points inside "
                        f"+-{span:g} V, at least {TRANSFER_POINTS} needed")
     v = voltage[inside] / span
     i = current[inside]
+    weight = 1 / np.abs(v)
 
     basis = np.column_stack([v ** power for power in range(6)])
-    coefficients, *_ = np.linalg.lstsq(basis, i, rcond=None)
-    residual = np.sqrt(np.mean((basis @ coefficients - i) ** 2))
-    scale = np.max(np.abs(i))
-    if scale == 0:
-        raise FitError("transfer: the current is zero over the sweep")
-    if residual > TRANSFER_RESIDUAL * scale:
-        raise FitError(f"transfer: a fifth-order polynomial misses the sweep "
-                       f"by {residual / scale:.2%} rms of full scale")
-
+    coefficients, *_ = np.linalg.lstsq(basis * weight[:, None], i * weight, rcond=None)
     gm = coefficients[1] / span
     if gm <= 0:
         raise FitError(f"transfer: Gm came out as {gm:.3g} S")
+
+    # misfit of current/v, as a share of Gm
+    residual = np.sqrt(np.mean(((basis @ coefficients - i) * weight / span / gm) ** 2))
+    if residual > TRANSFER_RESIDUAL:
+        raise FitError(f"transfer: a fifth-order polynomial misses current/v "
+                       f"by {residual:.2%} of Gm rms")
+
     a3 = -coefficients[3] / span ** 3 / gm
     a5 = -coefficients[5] / span ** 5 / gm
     return float(gm), float(a3), float(a5)

@@ -99,8 +99,8 @@ def write_thd(folder, rows):
 
 # ---- long spectra ----------------------------------------------------------
 
-def input_noise(folder, header, includes):
-    """(frequency, input-referred density in V^2/Hz) of the model filter on the 1 MHz range."""
+def input_noise(folder, header, includes, band):
+    """(frequency, input-referred density in V^2/Hz) of the model filter on one range."""
     body = characterise.bench_body("noise.sp")
     body = re.sub(r"(?s)\.control.*?\.endc", "\n".join([
         ".control",
@@ -108,14 +108,18 @@ def input_noise(folder, header, includes):
         "setplot noise1",
         "write noise.raw inoise_spectrum onoise_spectrum",
         ".endc"]), body)
+    if band == "250k":
+        body, count = re.subn(r"(?m)^vrange range 0 0$", "vrange range 0 {vdd}", body)
+        if count != 1:
+            raise SimulationError("noise.sp: the RANGE source is not found")
     simulate(folder, "noise", body, header, includes)
     path, data = read(folder, "noise.raw")
     frequency = common.frequency(data, path)
     density = np.real(common.vector(data, "inoise_spectrum", path)) ** 2
     output = np.real(common.vector(data, "onoise_spectrum", path)) ** 2
-    band = frequency <= 2e6
-    total = np.trapezoid(output[band], frequency[band])
-    print(f"onoise_model_1m_uvrms = {np.sqrt(total) * 1e6:.4g}")
+    within = frequency <= 2e6
+    total = np.trapezoid(output[within], frequency[within])
+    print(f"onoise_model_{band}_uvrms = {np.sqrt(total) * 1e6:.4g}")
     return frequency, density
 
 
@@ -201,8 +205,11 @@ def spectrum_figures(spectrum, tones_bins, step, band_hz):
         distortion = ("thd_dbc", sum(power[bins] for bins in products))
     else:
         low, high = tones_bins
-        products = [2 * low - high, 2 * high - low]
-        distortion = ("im3_dbc", max(power[bins] for bins in products))
+        third = [2 * low - high, 2 * high - low]
+        distortion = ("im3_dbc", max(power[bins] for bins in third))
+        products = sorted({abs(m * low + n * high) for m in range(-9, 10) for n in range(-9, 10)
+                           if 2 <= abs(m) + abs(n) <= 9} - {0})
+        products = [bins for bins in products if bins < len(power)]
     resolution = 1 / (step * 2 * (len(power) - 1))
     skipped = set(products) | set(tones_bins)
     band = [bins for bins in range(int(np.ceil(10e3 / resolution)), int(band_hz / resolution))
@@ -217,7 +224,7 @@ def spectrum_figures(spectrum, tones_bins, step, band_hz):
 
 def spectra(folder, header, netlist, parameters):
     includes = model_includes(folder, parameters)
-    noise = input_noise(folder / "noise", header, includes)
+    noise = {band: input_noise(folder / f"noise_{band}", header, includes, band) for band in TONES}
     jobs = []
     for band in TONES:
         jobs.append((band, "one_tone", (ONE_TONE_BINS[band],)))
@@ -225,7 +232,7 @@ def spectra(folder, header, netlist, parameters):
 
     def run(job):
         band, kind, bins = job
-        spectrum, _ = long_spectrum(folder / f"{kind}_{band}", band, bins, header, includes, noise)
+        spectrum, _ = long_spectrum(folder / f"{kind}_{band}", band, bins, header, includes, noise[band])
         return band, kind, spectrum_figures(spectrum, bins, STEP[band], NOMINAL_HZ[band])
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -290,9 +297,10 @@ def report_spectra(folder):
     lines = ["", f"{POINTS} points a record, coherent, no window. Each tone is {TONE_MV} mV peak "
              "differential; the two tones sit 12 bins apart around fc/5. Devices are silent in a "
              "transient, so the noise is a seeded source in series with INP, shaped to the "
-             "input-referred density that the model's own .noise gives (1 MHz range settings). "
+             "input-referred density that the model's own .noise gives on that range. "
              "SNDR counts every bin up to Nyquist; the noise density is the mean from 10 kHz "
-             "to the nominal cutoff.", "",
+             "to the nominal cutoff, without the tones and their products up to the ninth "
+             "order.", "",
              "| Record | Range | SNDR (dB) | THD or IM3 (dBc) | noise (nV/rtHz) |",
              "|---|---|---|---|---|"]
     for band, label in (("1m", "1 MHz"), ("250k", "250 kHz")):
@@ -304,10 +312,13 @@ def report_spectra(folder):
             values = [figures[name] for name in names]
             lines.append(f"| {kind.replace('_', ' ')} | {label} | {values[0]:.1f} | "
                          f"{values[1]:.1f} ({distortion[:3].upper()}) | {values[2]:.0f} |")
-    if "onoise_model_1m_uvrms" not in figures:
-        raise MeasError(f"{folder}: no figure onoise_model_1m_uvrms in command.log")
-    lines += ["", f"The model's .noise integrates to {figures['onoise_model_1m_uvrms']:.0f} uVrms "
-              "at the differential output from 10 Hz to 2 MHz on the 1 MHz range."]
+    totals = [f"onoise_model_{band}_uvrms" for band in TONES]
+    missing = [name for name in totals if name not in figures]
+    if missing:
+        raise MeasError(f"{folder}: no figure {missing[0]} in command.log")
+    lines += ["", f"The model's .noise integrates to {figures[totals[0]]:.0f} uVrms on the 1 MHz "
+              f"range and {figures[totals[1]]:.0f} uVrms on the 250 kHz range, at the "
+              "differential output from 10 Hz to 2 MHz."]
     print("\n".join(lines + parameter_lines(folder)))
 
 

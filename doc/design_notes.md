@@ -379,3 +379,57 @@ them in the circuit.
   the crossing record, since each rebuilt build/layout under the other's
   runs. The layout is now a file target that is rebuilt only when its script
   changes, and the records were run again one after the other.
+
+## The cell's flicker noise does not fall as 1/f
+
+The first model bench fitted the differential output current noise of one
+gm_cell as white + K/f. At tt the fit missed the .noise density by 0.25 rms
+in log, and the bench stopped. The density falls by a factor of 6.9 a decade
+between 10 Hz and 100 Hz, so its slope is f^-0.84 and not f^-1. The model now
+carries the exponent as a parameter (`noise_exponent`), fitted with the two
+densities in log. It comes out at 0.842 at every corner, and the fit then
+misses by less than 0.05 rms in log.
+
+## The cell's input capacitance came out negative
+
+The first characterisation read the input current through the ammeter in the
+positive input with the sign of the output ammeters, whose current flows out
+of the cell. The input capacitance then read -494 fF, and the model's
+parameter bounds stopped ngspice (`cin is out of bounds`), which the bench
+reported as a failed run. The input ammeter carries current into the cell, so
+its admittance is taken without the sign change. The cell's input then reads
+494 fF a side at tt, which is most of the device capacitance at node 1.
+
+## The model's THD read 9 dB high at 100 mV
+
+The first model bench fitted Gm*(v - a3*v^3 - a5*v^5) to the cell's DC sweep
+over +-400 mV by plain least squares on the current. The cell's current/v
+stays within 0.1 % of Gm up to 150 mV and then rises steeply (1.6 % at
+300 mV, 4.0 % at 400 mV), so the fit was set by the ends of the sweep: a3 = -0.128 and a5 = -0.92 at tt, where a fit over
++-300 mV gives a3 = -0.002 and a5 = -1.99. A tone through the cell's own DC
+curve gives -84.8 dBc at 100 mV peak, while that polynomial gave -69.2 dBc.
+The fit now weights the misfit by 1/|v|, which makes it follow current/v,
+the large-signal transconductance that sets a tone's distortion. At tt it
+gives a3 = -0.065 and a5 = -1.27 and misses current/v by 0.07 % of Gm rms.
+
+The THD-against-amplitude record at tt then reads, at 100, 200 and 300 mV,
+-76.2, -60.1 and -49.0 dBc on the model against -79.3, -60.8 and -47.7 dBc
+on the 250 kHz range with the extracted core, within 3 dB. On the 1 MHz range
+the extracted core reads -67.2, -53.3 and -43.5 dBc, 5.5 to 9 dB above the
+model. The model's transconductors are memoryless, so it gives the same THD
+on both ranges, and the node voltages at fc/5 are the same on both ranges.
+The difference between the transistor ranges therefore comes from terms that
+depend on frequency. On the 1 MHz range the cells' own device capacitance is
+most of node 1 and a quarter of node 2 (cutoff-spread record), while on the
+250 kHz range the linear MIM banks are three quarters of each node. We keep
+the model as the plan writes it, and the record prints the difference at
+every transistor point.
+
+## The long-spectrum noise floor read low
+
+The first long-spectrum record gave the noise density as the median power of
+the bins in band. The power of one bin of Gaussian noise is exponentially
+distributed, so the median is ln 2 of the mean and the density read 1.6 dB
+low (165 nV/rtHz against about 205 nV/rtHz from the model's .noise). The
+record now takes the mean over the bins from 10 kHz to the cutoff, leaving
+out the tones and their products.
