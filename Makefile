@@ -126,7 +126,7 @@ bias-leg: $(LAYOUT) $(MODEL)
 	@patch -s -d $(BIAS_LEG)/tree -p1 < tests/faults/bias_leg.patch
 	@$(SECTION); \
 	out=$(RECORDS)/bias_leg.md; \
-	printf '# Bias-leg fault\n\nWritten by `make bias-leg`; do not edit. The patch tests/faults/bias_leg.patch is applied to a copy of the project, and the cutoff, function and model benches run there at every corner.\n' > $$out; \
+	printf '# Bias-leg fault\n\nWritten by `make bias-leg`; do not edit. The patch tests/faults/bias_leg.patch is applied to a copy of the project, and the cutoff, function and model benches run there at every corner. The cutoff and function rows must stay met, and the run exits with status 1 because model_fc is missed.\n' > $$out; \
 	section "## Every corner, with the patch" \
 		"env -C $(BIAS_LEG)/tree signoff sim signoff/sassafras_biquad.toml ac function model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out ../run" \
 		'^Not a sign-off' $(BIAS_LEG)/run >> $$out

@@ -153,12 +153,12 @@ def spectrum_deck(band, tones_hz, noise_samples, settle):
     if count != 4:
         raise SimulationError(f"thd_{band}.sp: the tone sources and source resistors are not found")
     half = TONE_MV / 2
-    lines = [f"vsrcp srcp 0 dc 1.25 sin(1.25 {half:g}m {tones_hz[0]:g})",
-             f"vsrcn srcn 0 dc 1.25 sin(1.25 -{half:g}m {tones_hz[0]:g})"]
+    lines = [f"vsrcp srcp 0 dc 1.25 sin(1.25 {half:g}m {tones_hz[0]:.12g})",
+             f"vsrcn srcn 0 dc 1.25 sin(1.25 -{half:g}m {tones_hz[0]:.12g})"]
     plus, minus = "srcp", "srcn"
     if len(tones_hz) == 2:
-        lines += [f"vsecondp secondp srcp sin(0 {half:g}m {tones_hz[1]:g})",
-                  f"vsecondn secondn srcn sin(0 -{half:g}m {tones_hz[1]:g})"]
+        lines += [f"vsecondp secondp srcp sin(0 {half:g}m {tones_hz[1]:.12g})",
+                  f"vsecondn secondn srcn sin(0 -{half:g}m {tones_hz[1]:.12g})"]
         plus, minus = "secondp", "secondn"
     lines += [pwl_source("vnoise", "noisyp", plus, STEP[band], noise_samples, 0.0),
               "rinp noisyp inp 1k",
@@ -300,7 +300,8 @@ def report_spectra(folder):
              "input-referred density that the model's own .noise gives on that range. "
              "SNDR counts every bin up to Nyquist; the noise density is the mean from 10 kHz "
              "to the nominal cutoff, without the tones and their products up to the ninth "
-             "order.", "",
+             "order. THD and IM3 here include the noise that falls in their bins, so they "
+             "read higher than the noiseless THD-against-amplitude record.", "",
              "| Record | Range | SNDR (dB) | THD or IM3 (dBc) | noise (nV/rtHz) |",
              "|---|---|---|---|---|"]
     for band, label in (("1m", "1 MHz"), ("250k", "250 kHz")):

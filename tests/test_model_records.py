@@ -68,6 +68,8 @@ def test_tone_deck_sets_the_amplitude():
 def test_spectrum_deck_adds_second_tone_and_noise():
     body = records.spectrum_deck("250k", (49e3, 51e3), np.zeros(10), 1e-4)
     assert "vsecondp secondp srcp sin(0 50m 51000)" in body
+    body = records.spectrum_deck("1m", (200781.25, 205468.75), np.zeros(10), 1e-5)
+    assert "sin(1.25 50m 200781.25)" in body and "sin(0 50m 205468.75)" in body
     assert "rinp noisyp inp 1k" in body
     assert "rinn secondn inn 1k" in body
     assert "vnoise noisyp secondp pwl(" in body

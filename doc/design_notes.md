@@ -433,3 +433,12 @@ distributed, so the median is ln 2 of the mean and the density read 1.6 dB
 low (165 nV/rtHz against about 205 nV/rtHz from the model's .noise). The
 record now takes the mean over the bins from 10 kHz to the cutoff, leaving
 out the tones and their products.
+
+## Two-tone spectra leaked into the neighbouring bins
+
+The first two-tone record on the 1 MHz range showed the bins on either side
+of each tone 60 dB under it, where a coherent record should hold nothing but
+noise. The tone frequencies were written into the deck with six significant
+digits, so 205468.75 Hz became 205469 Hz and the tones were no longer whole
+cycles of the record. The deck now carries twelve digits, and the test of
+the deck checks the exact frequencies.
