@@ -23,13 +23,17 @@ def settle_time(time, pairs, t0, vcm):
     for plus, minus in pairs:
         settled &= np.abs((plus + minus) / 2 - vcm) <= COMMON_MODE_TOLERANCE
         settled &= np.abs(plus - minus) <= DIFFERENCE_TOLERANCE
+    return settled_from(time, settled, t0, "off VCM")
 
+
+def settled_from(time, settled, t0, what):
+    """Seconds from t0 until `settled` holds to the end of the record."""
     # a sample a rounding error before t0 counts as at t0
     start = int(np.searchsorted(time, t0 - 1e-9 * (time[-1] - time[0])))
     unsettled = np.nonzero(~settled[start:])[0]
     first = start + unsettled[-1] + 1 if unsettled.size else start
     if first == len(time):
-        raise MeasError("the nodes are still off VCM at the end of the record")
+        raise MeasError(f"the nodes are still {what} at the end of the record")
     if time[-1] - time[first] < TAIL * (time[-1] - t0):
         raise MeasError(f"settled only {time[-1] - time[first]:.3g} s before "
                         f"the end, less than {TAIL:.0%} of the record after t0")
