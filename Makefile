@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 
-.PHONY: all typical test pytest signoff pending mismatch crossings layout plot
+.PHONY: all typical test pytest signoff pending mismatch crossings range-change psrr-samples layout plot
 
 all: typical
 
@@ -46,7 +46,7 @@ pending:
 RECORDS   := doc/records
 CROSSINGS := x_ss_cold_1v80 x_ff_hot_1v62 x_ss_cold_1v98 x_ff_capHigh x_ss_capLow
 CROSSING_BENCHES := gm shifter sat ac cmfb startup function
-JOBS      ?= 4
+JOBS      ?= 3
 
 # One record section: heading, the command with its exit status, the log
 # lines that match a pattern, and the table. A failed run stays in the record.
@@ -58,7 +58,9 @@ SECTION = section() { \
 	grep -E "$$pattern" $$folder.log | sed 's/^/    /'; \
 	[ $$status -eq 0 ] || tail -n 3 $$folder.log | sed 's/^/    /'; \
 	echo; \
-	if [ -f $$folder/spec/table.md ]; then cat $$folder/spec/table.md; else echo "No table was written."; fi; \
+	if [ ! -f $$folder/spec/table.md ]; then echo "No table was written."; \
+	elif [ $$(wc -l < $$folder/spec/table.md) -gt 2 ]; then cat $$folder/spec/table.md; \
+	else echo "No row judges these figures."; fi; \
 }
 
 # 20 fixed-seed mismatch samples, THD at tt and ss_hot, offset at every corner
@@ -88,6 +90,57 @@ crossings: $(LAYOUT)
 			"signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out $$folder" \
 			'^Not a sign-off|error|failed' $$folder >> $$out; \
 	done
+
+# RANGE up, then down, after power-up: common-mode recovery at tt and ss_hot
+range-change: $(LAYOUT)
+	@mkdir -p $(RECORDS) build/records/range_change
+	@$(SECTION); \
+	out=$(RECORDS)/range_change.md; \
+	printf '# Range-change record\n\nWritten by `make range-change` from the logs that signoff sim leaves; do not edit.\n' > $$out; \
+	printf '\nThe deck powers the filter up on the 1 MHz range, raises RANGE at 60 us with a 10 ns edge through 1 kohm, and lowers it at 200 us. Each edge is judged up to the next one, or to the end of the record at 300 us. to_250k_settle_us and to_1m_settle_us run from the RANGE crossing at half of VDD until the common mode of node 1 and of the output both stay within 10 mV of the value that each holds at the end of that stretch. The step figures are the largest common-mode departure from that value, and bottom1_v and bottom2_v are the floating bottom plates of the node 1 and node 2 banks just before RANGE rises. All four gm_cells run from the extracted layout, and bias and cap_bank as schematics.\n' >> $$out; \
+	for corner in tt ss_hot; do \
+		folder=build/records/range_change/$$corner; \
+		section "## $$corner" \
+			"signoff sim records/range_change.toml range_change --corner $$corner --out $$folder" \
+			'^range_change |^Not a sign-off' $$folder >> $$out; \
+	done
+
+# PSRR over 200 fixed-seed samples at tt and at the corner where 20 samples
+# read least. The limits are those of psrr_mismatch and its stretch row.
+PSRR_SAMPLES := 200
+PSRR_LIMITS  := 40,50
+
+psrr-samples: $(LAYOUT)
+	@mkdir -p $(RECORDS) build/records/psrr_samples
+	@$(SECTION); \
+	out=$(RECORDS)/psrr_samples.md; \
+	base=build/records/psrr_samples; \
+	rm -f $(RECORDS)/psrr_samples.csv; \
+	printf '# PSRR under mismatch\n\nWritten by `make psrr-samples` from the tables and values that signoff sim leaves; do not edit.\n' > $$out; \
+	printf '\nAll four gm_cells run from the extracted layout, and bias and cap_bank as schematics. The psrr bench prints the 1 MHz range first, and the yield table takes the figures of each sample in that order.\n' >> $$out; \
+	section "## Corner choice: five corners, 20 samples" \
+		"signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j $(JOBS) --out $$base/corners" \
+		'mismatch:|^Not a sign-off' $$base/corners >> $$out; \
+	if worst=$$($(PYTHON) -m meas.psrr_yield $$base/corners/spec/values.csv --worst 2>&1); then \
+		set -- $$worst; \
+		printf '\nThe least figure of this run is %s dB, at %s sample %s, so the long runs are at tt and %s.\n' $$3 $$1 $$2 $$1 >> $$out; \
+		corners="tt $$1"; [ $$1 != tt ] || corners=tt; \
+	else \
+		printf '\nNo corner was chosen (%s), so the long run is at tt alone.\n' "$$worst" >> $$out; \
+		corners=tt; \
+	fi; \
+	files=; \
+	for corner in $$corners; do \
+		folder=$$base/$$corner; \
+		section "## $$corner, $(PSRR_SAMPLES) samples" \
+			"signoff sim $(CONFIG) psrr --corner $$corner --samples $(PSRR_SAMPLES) -j $(JOBS) --out $$folder" \
+			'mismatch:|^Not a sign-off' $$folder >> $$out; \
+		files="$$files $$folder/spec/values.csv"; \
+	done; \
+	command="$(PYTHON) -m meas.psrr_yield$$files --samples $(PSRR_SAMPLES) --limits $(PSRR_LIMITS) --csv $(RECORDS)/psrr_samples.csv"; \
+	$$command > $$base/yield.md 2>&1; status=$$?; \
+	printf '\n## Yield\n\nCommand: `%s` (exit %s)\n\n' "$$command" $$status >> $$out; \
+	if [ $$status -eq 0 ]; then cat $$base/yield.md; else sed 's/^/    /' $$base/yield.md; fi >> $$out
 
 # gm_cell into build/layout, rebuilt only when its script changes
 # Magic exits with status 0 even when the script fails, so the recipe checks for the cell it writes.
