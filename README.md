@@ -53,7 +53,7 @@ carry more parasitics than that, so we judge every row on them.
 | THD, 100 mV peak, fc/5, 250 kHz range | at most -38 dBc (stretch -45) | -65.1 dBc | ss_hot | extracted core |
 | Gm error over +-150 mV, each output and the difference | at most 5 % | 3.05 % | ss_hot | extracted core |
 | Differential PSRR at 100 kHz | at least 40 dB (stretch 50) | 63.9 dB | ss_hot | extracted core |
-| Differential PSRR at 100 kHz, 200 mismatch samples a corner | at least 40 dB (stretch 50) | 51.4 dB | ss_hot | extracted core |
+| Differential PSRR at 100 kHz, 20 mismatch samples a corner | at least 40 dB (stretch 50) | 51.4 dB | ss_hot | extracted core |
 | Output noise, 10 Hz to 2 MHz, 1 MHz range | at most 400 uVrms | 246 uVrms | ss_hot | extracted core, .noise |
 | CMFB phase margin, node 1 and node 2, both ranges | at least 55 deg | 72.8 deg | ff_hot | extracted core |
 | Power, tt, 1.8 V, 1 MHz range | at most 300 uW | 272 uW | tt | extracted core |
@@ -78,8 +78,14 @@ The picture is generated from the built GDS by layout/plot.py (`make plot`).
 The sideband row is the project's own and is missed at the slow corners on
 the extracted core. doc/design_notes.md gives the cause and the attempts,
 and signoff/pending keeps the row open. The records under doc/records/ hold
-the mismatch runs (THD with HD2, offset) and the crossing corners, each with
-the command that made it.
+the mismatch runs (THD with HD2, offset), the crossing corners, the PSRR over
+200 mismatch samples and the recovery after a RANGE change, each with the
+command that made it. Over 200 samples at ss_hot the PSRR reads 49.6 dB at
+worst (1 MHz range), so one sample misses the 50 dB stretch while every
+sample meets 40 dB. A change from the 1 MHz to the 250 kHz range pulls the
+common mode of both integrator nodes down by about 1.04 V, and it is back
+within 10 mV after 23.1 us at ss_hot (19.4 us at tt). The change back moves
+it by less than 6 mV.
 
 ## Ports
 
@@ -111,12 +117,14 @@ and doc/design_notes.md the failures met while designing.
 ## Use
 
 ```
-make            # the layout, then every bench once at the typical corner and the table of rows
-make layout     # gm_cell into build/layout (.mag and .gds)
-make test       # pytest, the layout, signoff run on every configuration in signoff/, then the open items
-make mismatch   # the mismatch record under doc/records/ (outside CI)
-make crossings  # the crossing-corner record under doc/records/ (outside CI)
-make plot       # doc/gm_cell_layout.png from the built GDS
+make               # the layout, then every bench once at the typical corner and the table of rows
+make layout        # gm_cell into build/layout (.mag and .gds)
+make test          # pytest, the layout, signoff run on every configuration in signoff/, then the open items
+make mismatch      # the mismatch record under doc/records/ (outside CI)
+make crossings     # the crossing-corner record under doc/records/ (outside CI)
+make range-change  # the RANGE-change recovery record (outside CI)
+make psrr-samples  # PSRR over 200 mismatch samples at tt and the worst corner (outside CI)
+make plot          # doc/gm_cell_layout.png from the built GDS
 ```
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
@@ -133,8 +141,8 @@ means every failure is on the pending list.
 | cells/ | one SPICE subcircuit a block: shifter, ota, cmfb, gm_cell, bias, cap_bank, biquad_core, biquad |
 | layout/ | the Magic Tcl script that draws gm_cell, and the script that draws its picture |
 | benches/ | ngspice decks, one a figure |
-| meas/ | Python measurements that the benches call (raw reader, THD, Gm error, cutoff, PSRR, Tian's loop gain, settling, saturation) |
+| meas/ | Python measurements that the benches call (raw reader, THD, Gm error, cutoff, PSRR, Tian's loop gain, settling, range-change recovery, saturation), and the PSRR yield table of the records |
 | signoff/ | the configurations (the filter, kind models; the drawn core, kind analog), the locked limits and the pending list |
-| records/ | configurations of the records outside CI (mismatch, crossing corners) |
+| records/ | configurations of the records outside CI (mismatch, crossing corners, range change) |
 | tests/ | pytest; cases/ for inputs the project writes, faults/ for planted faults |
 | doc/ | design review table, design notes, the layout picture and the records |
