@@ -92,30 +92,29 @@ crossings: $(LAYOUT)
 			'^Not a sign-off|error|failed' $$folder >> $$out; \
 	done
 
-# THD against amplitude on the model at tt, with transistor points beside it
-thd-amplitude: $(LAYOUT) $(MODEL)
+# One record on the model at tt: the run, then its table from the run folder.
+# Arguments: the bench of records/model.toml and the record's title.
+define MODEL_RECORD
 	@mkdir -p $(RECORDS) build/records/model
 	@$(SECTION); \
-	out=$(RECORDS)/thd_amplitude.md; folder=build/records/model/thd_amplitude; \
-	printf '# THD against amplitude\n\nWritten by `make thd-amplitude` from the run folder; do not edit.\n' > $$out; \
+	out=$(RECORDS)/$(1).md; folder=build/records/model/$(1); \
+	printf '# $(2)\n\nWritten by `make $@` from the run folder; do not edit.\n' > $$out; \
 	section "## tt" \
-		"signoff sim records/model.toml thd_amplitude --corner tt --out $$folder" \
+		"signoff sim records/model.toml $(1) --corner tt --out $$folder" \
 		'^Not a sign-off' $$folder >> $$out; \
-	$(PYTHON) -m model.records report thd $$folder/spec/thd_amplitude/tt >> $$out \
-		&& cp $$folder/spec/thd_amplitude/tt/thd_amplitude.csv $(RECORDS)/thd_amplitude.csv \
+	$(PYTHON) -m model.records report $(1) $$folder/spec/$(1)/tt >> $$out \
 		|| echo "No figures: the run above failed." >> $$out
+endef
 
-# 2^16-point output spectra on the model at tt, one tone and two tones, both ranges
+# THD against amplitude, with transistor points beside it; the CSV feeds make plots
+thd-amplitude: $(LAYOUT) $(MODEL)
+	@rm -f $(RECORDS)/thd_amplitude.csv
+	$(call MODEL_RECORD,thd_amplitude,THD against amplitude)
+	@cp build/records/model/thd_amplitude/spec/thd_amplitude/tt/thd_amplitude.csv $(RECORDS)/
+
+# 2^16-point output spectra, one tone and two tones, both ranges
 spectra: $(LAYOUT) $(MODEL)
-	@mkdir -p $(RECORDS) build/records/model
-	@$(SECTION); \
-	out=$(RECORDS)/spectra.md; folder=build/records/model/spectra; \
-	printf '# Long output spectra\n\nWritten by `make spectra` from the run folder; do not edit.\n' > $$out; \
-	section "## tt" \
-		"signoff sim records/model.toml spectra --corner tt --out $$folder" \
-		'^Not a sign-off' $$folder >> $$out; \
-	$(PYTHON) -m model.records report spectra $$folder/spec/spectra/tt >> $$out \
-		|| echo "No figures: the run above failed." >> $$out
+	$(call MODEL_RECORD,spectra,Long output spectra)
 
 # the bias-leg fault planted in a copy, cutoff and function rows at every corner
 BIAS_LEG := build/records/bias_leg

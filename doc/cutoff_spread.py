@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import ac, common, raw
+from meas import ac, raw
 from meas.common import MeasError
 
 RANGES = (("1m", "1 MHz range"), ("250k", "250 kHz range"))
@@ -54,12 +54,7 @@ class BudgetError(Exception):
 def response(path):
     """Cutoff and fitted f0 in Hz, and Q, of one ac raw file."""
     path = str(path)
-    data = common.load(path)
-    frequency = common.frequency(data, path)
-    output = (common.vector(data, "v(outp)", path)
-              - common.vector(data, "v(outn)", path))
-    source = (common.vector(data, "v(srcp)", path)
-              - common.vector(data, "v(srcn)", path))
+    frequency, output, source = ac.differential_response(path)
     fc = ac.cutoff_hz(frequency, output, path)
     f0, q = ac.fit_lowpass(frequency, output / source, fc, path)
     return fc, f0, q

@@ -105,7 +105,10 @@ the bench, row or test that now covers it, or the open item that will.
        both nodes' common mode down by up to 0.8 V.
      - risk
      - RANGE is static; the datasheet gives the recovery time.
-     - The range-change record (``make range-change``) at tt and ss_hot.
+     - The range-change record (``make range-change``) at tt and ss_hot:
+       the drop is 1.04 V on the extracted core, more than the 0.8 V of
+       the case, and both nodes are back within 10 mV after 23.1 us at
+       ss_hot.
    * - 13
      - The shifters' loops had no stability check. A tail shifter's second
        pole (its shunt gate behind the level-shift follower) sits near its
@@ -149,7 +152,7 @@ the bench, row or test that now covers it, or the open item that will.
      - blocks the fault requirement
      - One unit of gm2's IB leg drawn at w = 1.25 for 1, which moves fc by
        about 6 %, inside the cutoff rows and outside the model's 3 %.
-     - The bias-leg ``[[fault]]`` (``spec:model_fc``, 6.3 to 7.4 % at the
+     - The bias-leg ``[[fault]]`` (``spec:model_fc``, 6.1 to 7.1 % at the
        five corners) and the bias-leg record, where ``fc_1m``, ``fc_250k``
        and ``function`` stay met at every corner under the patch.
    * - 18

@@ -50,12 +50,7 @@ def save(figure, path):
 
 def ac_response(folder, name):
     path = str(folder / f"ac_{name}.raw")
-    data = raw.read(path)
-    frequency = common.frequency(data, path)
-    output = (common.vector(data, "v(outp)", path)
-              - common.vector(data, "v(outn)", path))
-    source = (common.vector(data, "v(srcp)", path)
-              - common.vector(data, "v(srcn)", path))
+    frequency, output, source = ac.differential_response(path)
     return frequency, output / source, ac.cutoff_hz(frequency, output, path)
 
 

@@ -106,16 +106,26 @@ def fit_lowpass(frequency, response, fc, path="response"):
     return float(np.exp(result.x[1]) / (2 * np.pi)), float(np.exp(result.x[2]))
 
 
+def _difference(data, plus, minus, path):
+    return (common.vector(data, f"v({plus})", path)
+            - common.vector(data, f"v({minus})", path))
+
+
+def differential_response(path):
+    """Frequency, v(outp) - v(outn) and v(srcp) - v(srcn) of an ac raw file."""
+    data = common.load(path)
+    return (common.frequency(data, path), _difference(data, "outp", "outn", path),
+            _difference(data, "srcp", "srcn", path))
+
+
 def measure(path):
     """Cutoff in Hz and Q of (v(outp) - v(outn)) / (v(srcp) - v(srcn))."""
     data = common.load(path)
     frequency = common.frequency(data, path)
-    output = (common.vector(data, "v(outp)", path)
-              - common.vector(data, "v(outn)", path))
+    output = _difference(data, "outp", "outn", path)
     fc = cutoff_hz(frequency, output, path)
 
-    source = (common.vector(data, "v(srcp)", path)
-              - common.vector(data, "v(srcn)", path))
+    source = _difference(data, "srcp", "srcn", path)
     if np.any(source == 0):
         raise MeasError(f"{path}: v(srcp) - v(srcn) is zero at some frequency")
     _, q = fit_lowpass(frequency, output / source, fc, path)

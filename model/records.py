@@ -326,14 +326,14 @@ def report_spectra(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.records")
     parser.add_argument("record", choices=["thd", "spectra", "report"])
-    parser.add_argument("which", nargs="?", choices=["thd", "spectra"])
+    parser.add_argument("which", nargs="?", choices=["thd_amplitude", "spectra"])
     parser.add_argument("folder", nargs="?")
     options = parser.parse_args(argv)
     try:
         if options.record == "report":
             if not options.which or not options.folder:
-                raise MeasError("usage: python3 -m model.records report thd|spectra FOLDER")
-            (report_thd if options.which == "thd" else report_spectra)(options.folder)
+                raise MeasError("usage: python3 -m model.records report thd_amplitude|spectra FOLDER")
+            (report_thd if options.which == "thd_amplitude" else report_spectra)(options.folder)
             return 0
         folder, header, netlist, vdd = characterise.environment()
         parameters = characterise.characterise(folder / "characterisation", header, netlist, vdd)

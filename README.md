@@ -43,7 +43,10 @@ all four transconductor positions and with the bias block and the banks as
 schematics (the top is never drawn, so its wires stay as 15 fF estimates).
 The specification asks for one extracted core beside three schematic ones,
 and for the PSRR, noise and CMFB rows on the schematic. Four extracted cores
-carry more parasitics than that, so we judge every row on them.
+carry more parasitics than that, so we judge every row on them. signoff's
+tables call these rows "met on the schematic", because bias and cap_bank
+have no layout. The model row compares the Verilog-A biquad, characterised at
+each corner on the extracted gm_cell, with the filter on transistors.
 
 | Row | Specification | Result | Where | Source |
 |---|---|---|---|---|
@@ -60,7 +63,7 @@ carry more parasitics than that, so we judge every row on them.
 | In-band gain at fc/5 after power-up | -1 to +1 dB | -0.23 dB | ss_hot | extracted core |
 | Least Vds - Vdsat at 0 and +-150 mV DC | at least 0 mV | 75 mV | ss_hot | extracted core |
 | Settling after a 10 us VDD ramp | at most 50 us | 22.9 us | ss_hot | extracted core |
-| Model cutoff against the transistors | at most 3 % | not built | | |
+| Model cutoff against the transistors, both ranges | at most 3 % | 0.83 % | ff_cold | model and extracted core |
 | Level-shift loop phase margin (project row) | at least 55 deg | 71.3 deg | ff_hot | shifter schematic |
 | Supply sidebands, 10 mV of 100 kHz ripple at 1.62 V (project row) | at most -66 dBc | -63.9 dBc, missed | ss_hot | extracted core |
 
@@ -77,10 +80,13 @@ The picture is generated from the built GDS by layout/plot.py (`make plot`).
 
 The sideband row is the project's own and is missed at the slow corners on
 the extracted core. doc/design_notes.md gives the cause and the attempts,
-and signoff/pending keeps the row open. The records under doc/records/ hold
-the mismatch runs (THD with HD2, offset), the crossing corners, the PSRR over
-200 mismatch samples and the recovery after a RANGE change, each with the
-command that made it. Over 200 samples at ss_hot the PSRR reads 49.6 dB at
+and signoff/pending keeps the row open. doc/datasheet.md gives every figure
+with its source and run, the cutoff-spread budget, the model's parameters at
+each corner and the plots. The records under doc/records/ hold the mismatch
+runs (THD with HD2, offset), the crossing corners, the PSRR over 200
+mismatch samples, the recovery after a RANGE change, the cutoff spread, THD
+against amplitude and the long spectra on the model, and the bias-leg fault
+at every corner, each with the command that made it. Over 200 samples at ss_hot the PSRR reads 49.6 dB at
 worst (1 MHz range), so one sample misses the 50 dB stretch while every
 sample meets 40 dB. A change from the 1 MHz to the 250 kHz range pulls the
 common mode of both integrator nodes down by about 1.04 V, and it is back
@@ -106,9 +112,9 @@ it by less than 6 mV.
 | Schematic | transconductor, CMFB, shifters, bias, banks and top |
 | Layout of the core | gm_cell drawn by layout/gm_cell.tcl from the kit's device generators |
 | DRC, LVS, extraction | gm_cell clean and matched, capacitance extracted |
-| Extracted simulation | every locked row at five corners on the extracted gm_cell; all met but the model row |
-| Verilog-A model | not started |
-| Datasheet | not started |
+| Extracted simulation | every locked row at five corners on the extracted gm_cell, all met |
+| Verilog-A model | model/biquad.va, characterised at every corner on the extracted gm_cell; model_fc met |
+| Datasheet | doc/datasheet.md, with the plots and records under doc/ |
 
 signoff/pending lists every row and part that is not met or not built, with
 the reason. doc/design_review.rst keeps the findings of the design review
@@ -117,19 +123,23 @@ and doc/design_notes.md the failures met while designing.
 ## Use
 
 ```
-make               # the layout, then every bench once at the typical corner and the table of rows
+make               # the layout and the model, then every bench once at the typical corner and the table of rows
 make layout        # gm_cell into build/layout (.mag and .gds)
+make model         # model/biquad.va into build/model/biquad.osdi with OpenVAF
 make test          # pytest, the layout, signoff run on every configuration in signoff/, then the open items
 make mismatch      # the mismatch record under doc/records/ (outside CI)
 make crossings     # the crossing-corner record under doc/records/ (outside CI)
 make range-change  # the RANGE-change recovery record (outside CI)
 make psrr-samples  # PSRR over 200 mismatch samples at tt and the worst corner (outside CI)
 make plot          # doc/gm_cell_layout.png from the built GDS
+make thd-amplitude # THD against amplitude on the model, transistor points beside it (outside CI)
+make spectra       # 2^16-point spectra on the model, one tone and two tones (outside CI)
+make bias-leg      # the bias-leg fault at every corner, in a copy (outside CI)
 make plots         # datasheet plots under doc/ with their captions in doc/plots.md (outside CI)
 make cutoff-spread # the cutoff-spread budget under doc/records/ (outside CI)
 ```
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
+The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 kit under
 $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), and
 `signoff`, the project's sign-off tool. `make test` runs it whole on every
 configuration in signoff/, and `bash .ci/run` took 4 min 32 s on 8 cores in a clean clone. The last line of
@@ -143,8 +153,9 @@ means every failure is on the pending list.
 | cells/ | one SPICE subcircuit a block: shifter, ota, cmfb, gm_cell, bias, cap_bank, biquad_core, biquad |
 | layout/ | the Magic Tcl script that draws gm_cell, and the script that draws its picture |
 | benches/ | ngspice decks, one a figure |
+| model/ | the Verilog-A biquad, its characterising bench and the records that run on it |
 | meas/ | Python measurements that the benches call (raw reader, THD, Gm error, cutoff, PSRR, Tian's loop gain, settling, range-change recovery, saturation), and the PSRR yield table of the records |
 | signoff/ | the configurations (the filter, kind models; the drawn core, kind analog), the locked limits and the pending list |
-| records/ | configurations of the records outside CI (mismatch, crossing corners, range change) |
+| records/ | configurations of the records outside CI |
 | tests/ | pytest; cases/ for inputs the project writes, faults/ for planted faults |
-| doc/ | design review table, design notes, the layout picture and the records |
+| doc/ | datasheet, design review table, design notes, plots and their scripts, and the records |

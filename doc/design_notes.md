@@ -239,6 +239,12 @@ reads 58.9 dB in its worst sample at ss, 70 C over 200 samples (full
 `signoff run` on the schematic), so the stretch row's 50 dB holds at every
 corner.
 
+On the extracted core the 20 samples of `signoff run` read 51.4 dB at worst
+(ss_hot), and the 200-sample record at ss_hot reads 49.6 dB in one sample on
+the 1 MHz range. Every sample meets the specification's 40 dB, and one in 200
+misses the 50 dB stretch row there (the PSRR-under-mismatch record). ss_cold,
+whose 20 samples read 51.5 dB at worst, was not run with 200 samples.
+
 ## Offset and common mode under mismatch
 
 The mismatch record (`make mismatch`, 20 fixed-seed samples, extracted

@@ -20,6 +20,14 @@ Differential output noise of the 1 MHz range at tt, extracted gm_cell in all fou
 
 Differential PSRR from VDD, one curve for each of 20 fixed-seed mismatch samples at tt on each range, extracted gm_cell in all four positions, bias and cap_bank as schematic. The dashed line is the specification's 40 dB, which applies at 100 kHz (dotted). The least sample at 100 kHz reads 60.6 dB on the 1 MHz range and 60.6 dB on the 250 kHz range. Data from `signoff sim records/plots.toml psrr_sweep --corner tt --samples 20 -j 3 --out build/records/plots/psrr`.
 
+## Long output spectra
+
+![Long output spectra](spectra.png)
+
+Differential output of the Verilog-A model at tt, 2^16 points a record, coherent and without a window, for one tone of 100 mV peak differential at fc/5 and for two such tones 12 bins apart around it. Devices are silent in a transient, so the noise is a seeded source in series with INP, shaped to the input-referred density of the model's own .noise. The model is characterised on the extracted gm_cell. Data from `signoff sim records/model.toml spectra --corner tt --out build/records/model/spectra`; the figures are in the long-spectra record.
+
 ## THD against amplitude
 
-Not drawn: doc/records/thd_amplitude.csv does not exist yet (the THD-against-amplitude record).
+![THD against amplitude](thd_amplitude.png)
+
+THD of a tone at fc/5 against its peak differential amplitude. The lines are the Verilog-A model and the points the filter on transistors (extracted gm_cell in all four positions, bias and cap_bank as schematic). The dashed line is the specification's -38 dBc, which applies at 100 mV. Data from doc/records/thd_amplitude.csv, whose own record gives the command that wrote it.
