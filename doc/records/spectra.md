@@ -8,7 +8,7 @@ Command: `signoff sim records/model.toml spectra --corner tt --out build/records
 
     Not a sign-off. Schematic of bias, cap_bank; runs in build/records/model/spectra/spec
 
-The run judged no rows.
+No row judges these figures.
 
 65536 points a record, coherent, no window. Each tone is 100 mV peak differential; the two tones sit 12 bins apart around fc/5. Devices are silent in a transient, so the noise is a seeded source in series with INP, shaped to the input-referred density that the model's own .noise gives on that range. SNDR counts every bin up to Nyquist; the noise density is the mean from 10 kHz to the nominal cutoff, without the tones and their products up to the ninth order. THD and IM3 here include the noise that falls in their bins, so they read higher than the noiseless THD-against-amplitude record.
 

@@ -8,7 +8,7 @@ Command: `signoff sim records/model.toml thd_amplitude --corner tt --out build/r
 
     Not a sign-off. Schematic of bias, cap_bank; runs in build/records/model/thd_amplitude/spec
 
-The run judged no rows.
+No row judges these figures.
 
 THD of the differential output at fc/5 (200 kHz and 50 kHz), in dBc. The model is characterised on the extracted gm_cell at the same corner; the transistor points run the filter with the extracted gm_cell and the schematic bias and cap_bank.
 
