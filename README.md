@@ -126,7 +126,7 @@ and doc/design_notes.md the failures met while designing.
 make               # the layout and the model, then every bench once at the typical corner and the table of rows
 make layout        # gm_cell into build/layout (.mag and .gds)
 make model         # model/biquad.va into build/model/biquad.osdi with OpenVAF
-make test          # pytest, the layout, signoff run on every configuration in signoff/, then the open items
+make test          # pytest, the layout and the model, signoff run on every configuration in signoff/, then the open items
 make mismatch      # the mismatch record under doc/records/ (outside CI)
 make crossings     # the crossing-corner record under doc/records/ (outside CI)
 make range-change  # the RANGE-change recovery record (outside CI)
@@ -142,7 +142,7 @@ make cutoff-spread # the cutoff-spread budget under doc/records/ (outside CI)
 The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 kit under
 $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), and
 `signoff`, the project's sign-off tool. `make test` runs it whole on every
-configuration in signoff/, and `bash .ci/run` took 4 min 32 s on 8 cores in a clean clone. The last line of
+configuration in signoff/, and `bash .ci/run` took 3 min 55 s on 8 cores in a clean clone. The last line of
 each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means every failure is on the pending list.
 

@@ -140,8 +140,8 @@ ground afterwards. When RANGE rises, the switches pull the bottom plates to
 ground, and the charge they carry pulls the common mode of both integrator
 nodes down by about 1.04 V until each node's CMFB restores it. A bank whose
 bottom plates have already leaked to ground gives a smaller step, so the
-record below, which starts every node at 0 V and switches 50 us after
-power-up, shows the largest one. The range-change record (run R) switches RANGE
+record below, which starts every node at 0 V and raises RANGE 50 us after
+the end of the supply ramp, shows the largest one. The range-change record (run R) switches RANGE
 after power-up in each direction on the extracted core and times the common
 mode of both nodes back to within 10 mV of its final value.
 
@@ -166,7 +166,10 @@ extraction) biased with the specified I0 of 2.73 uA through an nfet mirror,
 and the banks, at the corner that is run, then runs the model and the
 transistor filter through the ac bench. The side-to-side supply coupling is
 the rms over the PSRR row's 20 fixed seeds, since the symmetric cell has
-none of its own.
+none of its own. The 1 kohm sources and the 2 pF load belong to the bench,
+outside the model as they are outside the transistor netlist, and the
+model's node capacitances hold the cells' inputs and outputs, the banks and
+the 15 fF wire estimates of the top.
 
 | Parameter (one gm_cell) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -181,15 +184,14 @@ none of its own.
 | Supply coupling between sides, rms (nA/V) | 8.5 | 13.2 | 11.1 | 8.2 | 7.2 |
 | Model cutoff error, 1 MHz / 250 kHz range (%) | 0.37 / 0.04 | 0.07 / 0.59 | 0.04 / 0.66 | 0.83 / 0.54 | 0.70 / 0.43 |
 
-All figures in this table come from the model bench in run S. The THD-
-against-amplitude record (run T) sets the model beside the extracted core at
-tt. The model is within 3 dB of the transistors on the 250 kHz range at 100,
+All figures in this table come from the model bench in run S. The
+THD-against-amplitude record (run T) sets the model beside the extracted
+core at tt. The model is within 3 dB of the transistors on the 250 kHz range at 100,
 200 and 300 mV, and 5.5 to 9 dB below them on the 1 MHz range, where the
 cells' own device capacitance is most of node 1 (design notes, the model's
 THD). The long-spectrum record (run L) gives 2^16-point spectra of one tone
 and two tones on the model, with the noise as a seeded source sized from the
-model's own .noise: at 100 mV peak and tt, the SNDR of
-one tone is 49.0 dB on the 1 MHz range and 54.0 dB on the 250 kHz range,
+model's own .noise. At 100 mV peak and tt, the SNDR of one tone is 49.0 dB on the 1 MHz range and 54.0 dB on the 250 kHz range,
 with the output noise density near 220 nV/rtHz in band, and the IM3 of two
 tones is -67.2 and -69.9 dBc, noise in their bins included.
 
