@@ -151,7 +151,9 @@ the bench, row or test that now covers it, or the open item that will.
        nothing about the model.
      - blocks the fault requirement
      - One unit of gm2's IB leg drawn at w = 1.25 for 1, which moves fc by
-       about 6 %, inside the cutoff rows and outside the model's 3 %.
+       about 6 %, inside the cutoff rows and outside the model's 3 %. The
+       narrow units make the leg 15 % strong rather than 12 %, and fc moves
+       by 7 % at tt.
      - The bias-leg ``[[fault]]`` (``spec:model_fc``, 6.1 to 7.1 % at the
        five corners) and the bias-leg record, where ``fc_1m``, ``fc_250k``
        and ``function`` stay met at every corner under the patch.
