@@ -426,7 +426,7 @@ model. The model's transconductors are memoryless, so it gives the same THD
 on both ranges, and the node voltages at fc/5 are the same on both ranges.
 The difference between the transistor ranges therefore comes from terms that
 depend on frequency. On the 1 MHz range the cells' own device capacitance is
-most of node 1 and a quarter of node 2 (cutoff-spread record), while on the
+most of node 1 and a fifth of node 2 (cutoff-spread record), while on the
 250 kHz range the linear MIM banks are three quarters of each node. We keep
 the model as the plan writes it, and the record prints the difference at
 every transistor point.
