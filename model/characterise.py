@@ -175,7 +175,10 @@ def bank_instances():
         banks[match[1].lower()] = match[2].strip()
     wires = {}
     for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+(\S+)", text):
-        wires[match[1].lower()] = float(match[2].lower().replace("f", "e-15"))
+        value = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([fp]?)", match[2].lower())
+        if not value:
+            raise SimulationError(f"cells/biquad_core.spice: wire estimate {match[2]} is not in F, fF or pF")
+        wires[match[1].lower()] = float(value[1]) * {"": 1, "f": 1e-15, "p": 1e-12}[value[2]]
     needed = {"xbank1", "xbank2"}
     if set(banks) != needed or not {"n1p", "n1n", "outp", "outn"} <= set(wires):
         raise SimulationError("cells/biquad_core.spice: the bank instances or "
@@ -332,6 +335,11 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
+def print_parameters(parameters, names):
+    for name in names:
+        print(f"{name} = {parameters[name]:.6g}")
+
+
 def characterise(folder, header, netlist, vdd):
     parameters = characterise_cell(folder / "cell", header, netlist, vdd)
     parameters["gdd_diff"], _ = supply_mismatch(folder / "mismatch", header, netlist)
@@ -343,8 +351,7 @@ def main():
     try:
         folder, header, netlist, vdd = environment()
         parameters = characterise(folder, header, netlist, vdd)
-        for name in MODEL_PARAMETERS + ("gm_ac_1m", "gm_phase_1m"):
-            print(f"{name} = {parameters[name]:.6g}")
+        print_parameters(parameters, MODEL_PARAMETERS + ("gm_ac_1m", "gm_phase_1m"))
         model, transistors = compare(folder, header, netlist, parameters)
     except (SimulationError, FitError, MeasError, raw.RawError) as error:
         print(f"model: {error}", file=sys.stderr)

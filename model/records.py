@@ -28,8 +28,8 @@ STEP = {"1m": 19.53125e-9, "250k": 78.125e-9}
 SETTLE_PERIODS = 4
 
 # odd bin counts keep the tones and their products off each other's bins
-ONE_TONE_BINS = {"1m": 257, "250k": 257}
-TWO_TONE_BINS = {"1m": (251, 263), "250k": (251, 263)}
+ONE_TONE_BINS = (257,)
+TWO_TONE_BINS = (251, 263)
 TONE_MV = 100
 NOMINAL_HZ = {"1m": 1e6, "250k": 250e3}
 NOISE_SEED = 20261
@@ -165,7 +165,7 @@ def spectrum_deck(band, tones_hz, noise_samples, settle):
               f"rinn {minus} inn 1k"]
     stop = settle + POINTS * STEP[band]
     body, count = re.subn(r"tran \S+ \S+ \S+ \S+",
-                          f"tran {STEP[band]:g} {stop:.9g} {settle:.9g} {STEP[band]:g}", body)
+                          f"tran {STEP[band]:.12g} {stop:.12g} {settle:.12g} {STEP[band]:.12g}", body)
     if count != 1:
         raise SimulationError(f"thd_{band}.sp: the tran line is not found")
     return body + "\n" + "\n".join(lines) + "\n"
@@ -181,16 +181,16 @@ def long_spectrum(folder, band, tones_bins, header, includes, noise):
     samples = noise_waveform(frequency, density, step, POINTS + int(round(settle / step)) + 2,
                              NOISE_SEED + len(tones_bins))
     simulate(folder, "spectrum", spectrum_deck(band, tones_hz, samples, settle), header, includes)
-    path, data = read(folder, "thd.raw")
+    path = str(folder / "thd.raw")
     time, signal = common.differential_output(path)
-    count = POINTS
-    if len(signal) < count:
-        raise MeasError(f"{path}: {len(signal)} points, {count} needed")
-    signal = signal[:count]
-    spectrum = np.abs(np.fft.rfft(signal)) / (count / 2)
+    count, cycles = common.coherent_record(time, tones_hz[0], path)
+    if count != POINTS or cycles != tones_bins[0]:
+        raise MeasError(f"{path}: {count} points and {cycles} cycles of the first tone, "
+                        f"not {POINTS} and {tones_bins[0]}")
+    spectrum = np.abs(np.fft.rfft(signal[:count])) / (count / 2)
     np.savez_compressed(folder / "spectrum.npz", frequency=np.fft.rfftfreq(count, step),
                         magnitude=spectrum, tones=np.array(tones_hz))
-    return spectrum, tones_bins
+    return spectrum
 
 
 def spectrum_figures(spectrum, tones_bins, step, band_hz):
@@ -227,12 +227,12 @@ def spectra(folder, header, netlist, parameters):
     noise = {band: input_noise(folder / f"noise_{band}", header, includes, band) for band in TONES}
     jobs = []
     for band in TONES:
-        jobs.append((band, "one_tone", (ONE_TONE_BINS[band],)))
-        jobs.append((band, "two_tone", TWO_TONE_BINS[band]))
+        jobs.append((band, "one_tone", ONE_TONE_BINS))
+        jobs.append((band, "two_tone", TWO_TONE_BINS))
 
     def run(job):
         band, kind, bins = job
-        spectrum, _ = long_spectrum(folder / f"{kind}_{band}", band, bins, header, includes, noise[band])
+        spectrum = long_spectrum(folder / f"{kind}_{band}", band, bins, header, includes, noise[band])
         return band, kind, spectrum_figures(spectrum, bins, STEP[band], NOMINAL_HZ[band])
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -337,8 +337,7 @@ def main(argv=None):
             return 0
         folder, header, netlist, vdd = characterise.environment()
         parameters = characterise.characterise(folder / "characterisation", header, netlist, vdd)
-        for name in characterise.MODEL_PARAMETERS:
-            print(f"{name} = {parameters[name]:.6g}")
+        characterise.print_parameters(parameters, characterise.MODEL_PARAMETERS)
         if options.record == "thd":
             write_thd(folder, thd_amplitude(folder, header, netlist, parameters))
         else:

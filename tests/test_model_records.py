@@ -73,6 +73,7 @@ def test_spectrum_deck_adds_second_tone_and_noise():
     assert "rinp noisyp inp 1k" in body
     assert "rinn secondn inn 1k" in body
     assert "vnoise noisyp secondp pwl(" in body
+    assert "tran 1.953125e-08 " in body
 
 
 def test_deck_without_its_sources_fails(monkeypatch):

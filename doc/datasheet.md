@@ -191,9 +191,10 @@ core at tt. The model is within 3 dB of the transistors on the 250 kHz range at 
 cells' own device capacitance is most of node 1 (design notes, the model's
 THD). The long-spectrum record (run L) gives 2^16-point spectra of one tone
 and two tones on the model, with the noise as a seeded source sized from the
-model's own .noise. At 100 mV peak and tt, the SNDR of one tone is 49.0 dB on the 1 MHz range and 54.0 dB on the 250 kHz range,
-with the output noise density near 220 nV/rtHz in band, and the IM3 of two
-tones is -67.2 and -69.9 dBc, noise in their bins included.
+model's own .noise. At 100 mV peak and tt, the SNDR of one tone is 49.5 dB on the 1 MHz range
+and 54.0 dB on the 250 kHz range, with the output noise density between 195
+and 227 nV/rtHz in band, and the IM3 of two tones is -68.7 and -69.9 dBc,
+noise in their bins included.
 
 ## Plots
 

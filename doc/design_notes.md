@@ -448,3 +448,11 @@ noise. The tone frequencies were written into the deck with six significant
 digits, so 205468.75 Hz became 205469 Hz and the tones were no longer whole
 cycles of the record. The deck now carries twelve digits, and the test of
 the deck checks the exact frequencies.
+
+The time step had the same fault: 19.53125 ns went into the tran line as
+19.5312 ns, so the linearized record held 257.0007 cycles of the tone on the
+1 MHz range. It went unseen until the record was made to check its length
+and cycle count with the measurements' own coherence test, which then
+stopped the run. With twelve digits there too, the 1 MHz records read an
+SNDR of 49.5 dB (was 49.0 dB) and an IM3 of -68.7 dBc (was -67.2 dBc). The
+250 kHz step, 78.125 ns, was exact before and its figures did not move.

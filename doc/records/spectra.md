@@ -14,8 +14,8 @@ No row judges these figures.
 
 | Record | Range | SNDR (dB) | THD or IM3 (dBc) | noise (nV/rtHz) |
 |---|---|---|---|---|
-| one tone | 1 MHz | 49.0 | -70.8 (THD) | 216 |
-| two tone | 1 MHz | 51.4 | -67.2 (IM3) | 225 |
+| one tone | 1 MHz | 49.5 | -70.9 (THD) | 201 |
+| two tone | 1 MHz | 52.2 | -68.7 (IM3) | 195 |
 | one tone | 250 kHz | 54.0 | -73.5 (THD) | 227 |
 | two tone | 250 kHz | 56.0 | -69.9 (IM3) | 222 |
 
