@@ -26,7 +26,8 @@ rinn srcn inn 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn vcm iref range biquad
+* PD low, trim code 16 (T4 high)
+xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 biquad
 
 * The kit's MIM density and width offset carry a random term, and ngspice
 * keeps the first definition of such a parameter, so a later .param cannot

@@ -29,7 +29,7 @@ cloadn outn 0 2p
 * A probe sits in each loop, between the CMFB output and the current-source
 * gates. With both of its sources at zero it is a plain wire, so the loop
 * that is not measured stays closed.
-xdut vdd 0 inp inn outp outn vcm iref range cmo1 cmi1 cmo2 cmi2 biquad_core
+xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 cmo1 cmi1 cmo2 cmi2 biquad_core
 vtian1 cmi1 cmo1 dc 0 ac 0
 itian1 0 cmi1 dc 0 ac 0
 vtian2 cmi2 cmo2 dc 0 ac 0

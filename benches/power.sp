@@ -24,7 +24,8 @@ rinn srcn inn 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn vcm iref range biquad
+* PD low, trim code 16 (T4 high)
+xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 biquad
 
 * Every node starts at 0 V (uic), as at power-up. The average runs from 30 us
 * to 40 us, long after the 1 MHz range settles. The IREF sink's own 5 uA comes

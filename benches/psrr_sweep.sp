@@ -26,7 +26,8 @@ rinn srcn inn 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn vcm iref range biquad
+* PD low, trim code 16 (T4 high)
+xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 biquad
 
 * As in the psrr bench, each range runs with 1 V of ripple on VDD and then
 * 1 V differential at the sources, and the reset also clears the AC magnitudes.

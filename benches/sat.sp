@@ -24,7 +24,8 @@ rinn srcn inn 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn vcm iref range biquad
+* PD low, trim code 16 (T4 high)
+xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 biquad
 
 .control
 * The column form of show cuts device names at 20 characters, so altshow is

@@ -24,7 +24,8 @@ rinn srcn inn 1k
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn vcm iref range biquad
+* PD low, trim code 16 (T4 high)
+xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 biquad
 
 * Two periods settle from the operating point, then eight periods are kept on
 * a grid of 256 points a period. The tolerances are tight so that harmonics

@@ -1,6 +1,9 @@
 * sassafras-biquad: filter core, CMFB loops brought out
 
-.subckt biquad_core VDD VSS INP INN OUTP OUTN VCM IREF RANGE CMO1 CMI1 CMO2 CMI2
+.subckt biquad_core VDD VSS INP INN OUTP OUTN VCM IREF RANGE PD T4 T3 T2 T1 T0 CMO1 CMI1 CMO2 CMI2
+
+* static pins
+xctrl VDD VSS PD pdb ctrl
 
 * bias
 xbias VDD VSS IREF ib1 ib2 ib3 ib4 bias

@@ -289,7 +289,7 @@ def model_card(parameters):
     values = " ".join(f"{name}={parameters[name]:.8g}" for name in MODEL_PARAMETERS)
     return ("\n".join([
         f".model biquad_model biquad {values}",
-        ".subckt biquad VDD VSS INP INN OUTP OUTN VCM IREF RANGE",
+        ".subckt biquad VDD VSS INP INN OUTP OUTN VCM IREF RANGE PD T4 T3 T2 T1 T0",
         "nfilter VDD VSS INP INN OUTP OUTN VCM IREF RANGE biquad_model",
         ".ends biquad",
     ]) + "\n")
