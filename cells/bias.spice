@@ -1,6 +1,6 @@
 * sassafras-biquad: bias distribution from IREF
 
-.subckt bias VDD VSS IREF IB1 IB2 IB3 IB4
+.subckt bias VDD VSS IREF IB1 IB2 IB3 IB4 PD PDB RANGE RANGEB T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
 
 * reference diode, 11 units of 0.45 uA
 XMR1  IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, so the diode drop leaves the bench sink its headroom at ss, 0 C

@@ -3,10 +3,10 @@
 .subckt biquad_core VDD VSS INP INN OUTP OUTN VCM IREF RANGE PD T4 T3 T2 T1 T0 CMO1 CMI1 CMO2 CMI2
 
 * static pins
-xctrl VDD VSS PD pdb ctrl
+xctrl VDD VSS PD RANGE T4 T3 T2 T1 T0 pdb rangeb t4b t3b t2b t1b t0b ctrl
 
 * bias
-xbias VDD VSS IREF ib1 ib2 ib3 ib4 bias
+xbias VDD VSS IREF ib1 ib2 ib3 ib4 PD pdb RANGE rangeb T4 T3 T2 T1 T0 t4b t3b t2b t1b t0b bias
 
 * integrators
 xgm1 VDD VSS INP INN n1p n1n VCM ib1 CMO1 CMI1 gm_cell     $ input to node 1
