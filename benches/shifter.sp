@@ -24,7 +24,7 @@ rinp srcp inp 1k
 rinn srcn inn 1k
 
 * tail-pair shifter on INP, loaded by its squaring device
-xtail vdd 0 inp tsp vbp vbn tgo tgi shifter wf=1.25 lf=14
+xtail vdd vdd 0 inp tsp vbp vbn tgo tgi 0 shifter wf=1.25 lf=14
 vtian1 tgi tgo dc 0 ac 0
 itian1 0 tgi dc 0 ac 0
 xsqt sqd inn tsp 0 sky130_fd_pr__nfet_01v8 w=2.5 l=7 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -32,7 +32,7 @@ xsqd1 sqd sqd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xsqd2 sqd sqd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * correction-pair shifter on INP, loaded by its squaring device
-xcorr vdd 0 inp csp vbp vbn cgo cgi shifter wf=1.15 lf=7
+xcorr vdd vdd 0 inp csp vbp vbn cgo cgi 0 shifter wf=1.15 lf=7
 vtian2 cgi cgo dc 0 ac 0
 itian2 0 cgi dc 0 ac 0
 xsqc cod inn csp 0 sky130_fd_pr__nfet_01v8 w=2.3 l=7 ad=0.667 as=0.667 pd=5.18 ps=5.18

@@ -1,6 +1,11 @@
 * sassafras-biquad: bias distribution from IREF
 
-.subckt bias VDD VSS IREF IB1 IB2 IB3 IB4 PD PDB RANGE RANGEB T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
+.subckt bias VDD VSS PIN IB1 IB2 IB3 IB4 PD PDB RANGE RANGEB T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
+
+* reference switch from the IREF pin, open while PD is high
+* Its n-well sits on the diode side, since with the body on VDD the diode
+* at ss, 0 C left it too little gate drive and it dropped 0.65 V.
+XMRS  PIN   PD    IREF IREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 61 mV at 5 uA at ss, 0 C and 11 nA off at ff, 70 C; l = 0.5 leaked 53 nA
 
 * reference diode, 11 units of 0.45 uA
 XMR1  IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, so the diode drop leaves the bench sink its headroom at ss, 0 C
@@ -36,5 +41,9 @@ XMO3A IB3   turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 p
 XMO3B IB3   turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO4A IB4   turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO4B IB4   turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down pulls
+XMPR  IREF  PDB   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode and turnaround off
+XMPT  turn  PD    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ every leg off
 
 .ends bias

@@ -68,7 +68,7 @@ von outn vcmsrc dc 0 ac 0 180
 hp sp 0 vop 1
 hn sn 0 von 1
 
-xdut vdd 0 inp inn outp outn vcm ib cm cm gm_cell
+xdut vdd 0 inp inn outp outn vcm ib cm cm 0 vdd gm_cell
 """
 
 CELL_CONTROL = """

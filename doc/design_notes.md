@@ -456,3 +456,92 @@ and cycle count with the measurements' own coherence test, which then
 stopped the run. With twelve digits there too, the 1 MHz records read an
 SNDR of 49.5 dB (was 49.0 dB) and an IM3 of -68.7 dBc (was -67.2 dBc). The
 250 kHz step, 78.125 ns, was exact before and its figures did not move.
+
+## Power-down
+
+PD high switches the filter off. Gate pulls alone would leave paths open,
+because the inputs stay live at VCM and keep the squaring pairs, the
+followers and the correction pair conducting. So every current path has a
+series switch, and the pulls only give the gates that would float a defined
+level. Figures in this section are from the schematic, with the commands
+given below each table.
+
+| Path | Cut by | Off state |
+|---|---|---|
+| every PMOS of a gm_cell (mirrors, output sources, shifter sources, CMFB loads, and the drains of the level-shift followers XML) | header of 16 pfet_01v8_hvt units, w = 4, l = 0.15, gate on PD, from VDD to the cell's own supply `vddsw` | `vddsw` falls to where the header's leakage leaves it |
+| IREF pin to the reference diode | XMRS, pfet_01v8_lvt w = 8, l = 0.75, gate on PD | the bench sink pulls the pin to VSS and draws nothing from VDD |
+| reference diode and turnaround | pull of the diode's gate `IREF` to VDD | off |
+| bias legs | pull of `turn` to VSS | off |
+| IB diode, beta mirror, common-mode sources of each cell | pulls of IB, `cord` and CMI to VDD | off, also towards the held outputs |
+| shunt devices of the four level shifters | pull of each shunt gate to VSS | off |
+| outputs of each cell (the integrator nodes) | pfet_01v8_hvt hold switch from VCM to OUTP and to OUTN, gate on PDB | held at VCM |
+
+The n-well of each gm_cell stays on VDD while the PMOS sources move to
+`vddsw`. With the well on `vddsw`, the drains of the output sources (held at
+1.25 V) would forward-bias into the dead well and feed the cell from VCM.
+For the same reason the gates of the beta mirror and the common-mode sources
+go to VDD and not just off. With `vddsw` near 0 V and an output held at VCM, a
+PMOS whose gate followed its diode down would conduct backwards from the
+output into `vddsw`.
+
+The followers' drains (`drv`) are not pulled. Each follower still has its
+gate on a live input, so it ties `drv` to the shifted source. A pull of `drv`
+to VSS would open VDD, the `cord` pull, the correction pair, the follower
+and that pull, all on.
+
+Each hold switch holds its node only against leakage, so it is the least
+device (about 1 fF at the node). An NMOS could not pass 1.25 V at ss, 0 C.
+hvt also gives every switch of the cell that the saturation check must
+leave out one model name, since the extracted netlist renames its devices.
+
+The switches add no current when PD is low. The header drops about 3 mV at
+ss, 1.62 V. Power at tt reads 271.7 uW against 271.8 uW before, and the
+sidebands at ss, 70 C read -67.0 dBc against -67.2 dBc before (schematic,
+`signoff sim signoff/sassafras_biquad.toml ac power sideband cmfb startup
+gm sat --corner tt,ss_hot,ss_cold --schematic`, on this branch before and
+after the switches).
+
+| Corner | pd_current | VCM pin | wake-up, 1 MHz | wake-up, 250 kHz |
+|---|---|---|---|---|
+| tt | 1.66 nA | -0.03 nA | 2.41 us | 4.63 us |
+| ss_cold | 0.48 nA | -0.03 nA | 2.51 us | 5.13 us |
+| ss_hot | 2.44 nA | -0.04 nA | 2.71 us | 5.43 us |
+| ff_cold | 3.35 nA | -0.02 nA | 2.09 us | 3.88 us |
+| ff_hot | 121.2 nA | -0.05 nA | 2.16 us | 4.13 us |
+
+`signoff sim signoff/sassafras_biquad.toml wakeup powerdown --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2` (a negative VCM current
+flows into the VCM source). At ff, 70 C the off current is mostly the
+leakage of the static inverters in ctrl (PD and T4 are high, so two PMOS of
+w = 1, l = 0.15 are off across the whole supply, 32 nA each), then the
+reversed beta-mirror diodes of each cell (10 nA a cell, since `cord` sits at
+VDD and `vddsw` near 0 V), then the reference switch (11 nA).
+
+The wake-up bench starts from the operating point with PD high, which is
+the state a long power-down leaves. Before the edge the held nodes sit
+within 3 uV of VCM and move by less than 6 uV, so that state holds. The
+output common mode overshoots by about 40 mV just after the edge and is
+back within 10 mV in 2 to 3 us.
+
+## The reference switch had no gate drive at ss, 0 C
+
+The first reference switch was an lvt PMOS, w = 4, l = 0.5, with its body on
+VDD. At ss, 0 C the reference diode drops 0.85 V, so the switch's source sits
+at 0.77 V with its body 0.85 V above it. The body effect raised its
+threshold to near its gate drive, and it dropped 0.65 V at 5 uA, leaving the
+bench sink in triode. The switch's n-well now sits on its own source (the
+diode side), and the drop came down to 72 mV. That device leaked 53 nA at
+ff, 70 C across the full supply when off. A longer one (w = 8, l = 0.75)
+drops 61 mV at ss, 0 C and leaks 11 nA. A stack of two was tried too, and
+dropped 0.37 V at ss, 0 C.
+
+## The saturation row counted the switches
+
+On this branch before any change the sat bench read -732 mV at tt. Its
+worst devices were the inverters of ctrl, which sit in triode with no
+current. The power-down switches would fail the same way (the header with
+3 mV across it, the open hold switches with almost nothing across them).
+The sat bench now sets aside ctrl, the reference switch and every
+pfet_01v8_hvt device by name, beside the bank switches. The open pulls keep
+their full Vds and stay judged. The row reads 74.7 mV at worst (ss_hot) on
+the schematic with the switches in.
