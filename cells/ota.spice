@@ -61,8 +61,8 @@ XMC2  OUTN  CMI   VDDSW  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32
 * power-down pulls
 * The PMOS gates that face the held outputs go to VDD, so that no PMOS
 * conducts backwards from an output into the dead VDDSW.
-XMPIB IB    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ l = 0.5 leaks femtoamperes when off
-XMPCO cord  PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPCM CMI   PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIB IB    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l = 0.5 leaks femtoamperes when off
+XMPCO cord  PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPCM CMI   PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ota
