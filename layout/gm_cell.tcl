@@ -211,6 +211,7 @@ set columns {
     csp_drv  17.4
     tsp_drv  18.2
     gcsp     19.0
+    gtsp     22.0
     cord     25.3
     sqd      26.1
     IB       26.9
@@ -223,7 +224,6 @@ set columns {
     VCM      32.5
     tail     33.3
     cs       34.1
-    gtsp     22.0
     csn      34.9
     csp      35.7
     tsn      36.5

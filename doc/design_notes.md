@@ -545,3 +545,129 @@ The sat bench now sets aside ctrl, the reference switch and every
 pfet_01v8_hvt device by name, beside the bank switches. The open pulls keep
 their full Vds and stay judged. The row reads 74.7 mV at worst (ss_hot) on
 the schematic with the switches in.
+
+## The drawn core was not mirror-symmetric
+
+The first drawing of gm_cell placed its devices and metal3 columns one after
+another across the cell, so the two nets of a pair had different neighbours
+(OUTN ran beside the beta diode gate `cord` and OUTP did not, INN beside IB
+and INP beside `vbn`). With no mismatch the plain psrr row read 63.9 to
+66.9 dB on the extraction, against about 180 dB on the schematic.
+
+The layout script now describes only the left half of each row. The right
+half is that half mirrored about the cell's axis, with every device and net
+of a pair swapped for its partner (XM1 for XM2, INP for INN, tsp_XMS for
+tsn_XMS, and so on), and every metal3 column is mirrored the same way. A net
+that is not part of a pair gets a column on each side. The tracks of a pair
+take the same index in the band, and the script prints whether every track
+has its mirror image. The quads of the input pair, both squaring pairs and
+the beta outputs sit across the axis, so each net of those pairs reaches both
+sides of the cell.
+
+Two nets that cross the axis cannot be exact mirror images, because the
+crossing of a net and the crossing of its partner overlap. Within a row,
+each net of a pair is kept on one side of the axis. The pairs that the quads
+spread over both sides (INP/INN, OUTP/OUTN, tsp/tsn, csp/csn) have columns on
+both sides, close to the axis, and each pair crosses once, on two
+neighbouring tracks about 2 um long in an n row. The power-down switches are
+drawn in the same mirrored rows.
+
+The PMOS sources now land on a metal1 strip for `vddsw` in each p row, while
+the n-well taps of that row keep their first metal only where the VDD
+columns land at the cell's edges.
+
+Three drawings were run, each checked with `signoff run signoff/gm_cell.toml
+--only drc,lvs,pex` and then `signoff sim signoff/sassafras_biquad.toml psrr
+--corner tt,ss_hot --samples 0` (extracted gm_cell in all four positions).
+
+| Drawing | psrr at tt | psrr at ss_hot | What limited it |
+|---|---|---|---|
+| before the redraw | 65.4 dB | 63.9 dB | no mirror symmetry |
+| 1: mirrored halves, one column a pair net | 68.8 dB | 67.7 dB | pairs crossing over whole rows |
+| 2: pair nets on one side a row, one short crossing each | 101.2 dB | 98.6 dB | CMI, CMO and VCM run to columns at the cell's edges |
+| 3: DDA, common-mode sources and pulls beside the axis (present) | 108.6 dB | 106.5 dB | |
+
+In drawing 1 the crossing pairs ran on neighbouring tracks across whole
+rows, so each had different neighbours over tens of um. The extraction gave
+OUTP 17.7 fF to `cord` against 12.6 fF for OUTN, and INP 5.5 fF to `sqd`
+against 2.8 fF for INN. In drawing 3 the DDA devices XMA1, XMA2, XMB1C and
+XMB2C, the common-mode sources and the CMFB loads sit next to the axis,
+which also brings the wiring capacitance of CMI from 63 fF to 33 fF and of
+CMO from 53 fF to 37 fF.
+
+The plain psrr row on the extraction, before the redraw (on this branch as
+it was, `signoff sim signoff/sassafras_biquad.toml psrr --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`) and after (the same with
+`--samples 0`), both ranges:
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 65.4 to 66.0 dB | 108.6 dB |
+| ss_cold | 65.2 to 65.7 dB | 107.4 to 107.8 dB |
+| ss_hot | 63.9 to 64.7 dB | 106.5 to 106.6 dB |
+| ff_cold | 66.5 to 66.9 dB | 109.7 dB |
+| ff_hot | 65.3 to 65.8 dB | 108.5 dB |
+
+Under mismatch at tt, `signoff sim signoff/sassafras_biquad.toml psrr
+--corner tt --samples 20` reads 62.3 dB in its worst sample before and
+65.6 dB after (both ranges, extracted), so at tt mismatch alone now sets the
+PSRR.
+
+The cell measures 81.84 um by 81.46 um, and signoff reports
+gm_cell.area_um2 = 6761 against 5184 before. Most of the growth is the
+power-down row and the extra columns of the mirrored drawing.
+
+### Switch gates of minimum length
+
+The header and hold switches (l = 0.15 um) and the pulls (l = 0.5 um) leave
+no room for a metal1 gate drop between their drain and source drops (at
+l = 0.5 um the gap would be 0.135 um against the 0.14 um rule). Their gates
+are joined on metal1 along the top of their row instead and drop once,
+through a channel left between the units (`^PD`, `^PDB` in the row list).
+The three PMOS pulls are drawn as two units of w = 0.5, one on each side, so
+the schematic carries them at w = 1.
+
+### The extracted filter after the redraw
+
+Every figure below is from the filter with the extracted gm_cell in all four
+positions, bias, ctrl and cap_bank as schematics. Before is this branch as
+it was (`signoff sim signoff/sassafras_biquad.toml gm sat cmfb ac thd_1m
+thd_250k noise startup function power sideband --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`), after is the present design
+(`signoff sim signoff/sassafras_biquad.toml psrr gm sat cmfb ac thd_1m
+thd_250k noise startup function power sideband powerdown wakeup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`). Worst corner in
+brackets.
+
+| Figure | Before | After |
+|---|---|---|
+| fc_1m_khz | 850.4 to 1091.1 | 853.1 to 1095.3 |
+| q_1m at tt | 0.708 | 0.696 |
+| fc_250k_khz | 197.1 to 303.4 | 197.3 to 303.8 |
+| thd_1m | -63.2 dBc (ff_cold) | -63.2 dBc (ff_cold) |
+| thd_250k | -65.1 dBc (ss_hot) | -65.1 dBc (ss_hot) |
+| gm_error_pct | 3.05 % (ss_hot) | 3.01 % (ss_hot) |
+| onoise_uvrms | 246.2 (ss_hot) | 245.9 (ss_hot) |
+| cmfb pm_deg | 72.8 (ff_hot) | 68.6 (ff_hot) |
+| power_uw at tt | 271.9 | 271.8 |
+| saturation margin_mv | see below | 74.8 (ss_hot) |
+| startup settle_us | 22.9 (ss_hot) | 24.1 (ss_hot) |
+| function gain_db | -0.23 (ss_hot) | -0.23 (ss_hot) |
+| sideband_dbc | -63.9 (ss_hot), -65.0 (ss_cold) | -63.9 (ss_hot), -65.1 (ss_cold) |
+| powerdown idd_na | | 1.0 to 139.2 (ff_hot) |
+| wakeup wake_us | | 5.7 (ss_hot, 250 kHz range) |
+
+Before, the saturation row read -732 mV at tt because it counted the
+inverters of ctrl (see the note on the saturation row above). The node 1
+CMFB loop lost 4.2 degrees at ff, 70 C to the wiring of CMI and CMO, which
+three cells share on node 1. Node 1 lost wiring capacitance in the redraw
+(each output now about 46 fF, where OUTP read 51 fF and OUTN 60 fF), so Q of
+the 1 MHz range fell from 0.708 to 0.696 at tt. Node 1's fixed MIM in
+biquad_core can take it back at about 10 fF a side for every 0.0025 of Q.
+
+The supply sidebands did not move with the redraw and still miss the
+project's -66 dBc at the slow corners (-63.9 dBc at ss_hot, -65.1 dBc at
+ss_cold). Their cause is the headroom of the PMOS output sources at 1.62 V
+(supply sidebands on the extracted core, above), which the symmetric drawing
+does not change. The header's 3 mV costs about 0.2 dB there on the
+schematic.
