@@ -5,7 +5,7 @@
 * reference switch from the IREF pin, open while PD is high
 * Its n-well sits on the diode side, since with the body on VDD the diode
 * at ss, 0 C left it too little gate drive and it dropped 0.65 V.
-XMRS  PIN   PD    IREF IREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 61 mV at 5 uA at ss, 0 C and 11 nA off at ff, 70 C; l = 0.5 leaked 53 nA
+XMRS  PIN   PD    IREF IREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 52 mV at 5 uA at ss, 0 C and about 12 nA off at ff, 70 C; l = 0.5 leaked 53 nA
 
 * reference diode, 11 units of 0.45 uA
 XMR1  IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, so the diode drop leaves the bench sink its headroom at ss, 0 C

@@ -515,7 +515,7 @@ flows into the VCM source). At ff, 70 C the off current is mostly the
 leakage of the static inverters in ctrl (PD and T4 are high, so two PMOS of
 w = 1, l = 0.15 are off across the whole supply, 32 nA each), then the
 reversed beta-mirror diodes of each cell (10 nA a cell, since `cord` sits at
-VDD and `vddsw` near 0 V), then the reference switch (11 nA).
+VDD and `vddsw` near 0 V), then the reference switch (about 12 nA).
 
 The wake-up bench starts from the operating point with PD high, which is
 the state a long power-down leaves. Before the edge the held nodes sit
@@ -532,8 +532,10 @@ threshold to near its gate drive, and it dropped 0.65 V at 5 uA, leaving the
 bench sink in triode. The switch's n-well now sits on its own source (the
 diode side), and the drop came down to 72 mV. That device leaked 53 nA at
 ff, 70 C across the full supply when off. A longer one (w = 8, l = 0.75)
-drops 61 mV at ss, 0 C and leaks 11 nA. A stack of two was tried too, and
-dropped 0.37 V at ss, 0 C.
+drops 61 mV and leaks 11 nA, and a stack of two dropped 0.37 V at ss, 0 C.
+These figures come from operating points of the switch alone, on an
+11-unit reference diode and the bench sink. In the filter the chosen switch
+drops 52 mV at ss, 0 C (operating point of the sat deck, schematic).
 
 ## The saturation row counted the switches
 
