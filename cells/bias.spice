@@ -16,16 +16,22 @@ XMR10 IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 XMR11 IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 11 of 11
 
 * turnaround
-* 6 of 11 units gives 2.73 uA. The drain sits about 0.25 V lower than the
+* 8 of 11 units, less the two units' worth that the trim DAC draws from turn
+* at code 16, gives 2.73 uA. The drain sits about 0.25 V lower than the
 * diode's, and channel-length modulation pulls the leg a little higher.
-XMT1  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 1 of 6
-XMT2  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 2 of 6
-XMT3  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 3 of 6
-XMT4  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 4 of 6
-XMT5  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 5 of 6
-XMT6  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 6 of 6
+XMT1  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 1 of 8
+XMT2  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 2 of 8
+XMT3  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 3 of 8
+XMT4  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 4 of 8
+XMT5  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 5 of 8
+XMT6  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 6 of 8
+XMT7  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 7 of 8
+XMT8  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 8 of 8
 XMN1  turn  turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.3 V overdrive for matching, Vdsat 0.25 V at ss, 0 C
 XMN2  turn  turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 2 of 2
+
+* cutoff trim, 1 MHz range
+xdac VDD VSS IREF turn PD RANGE RANGEB T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B trim_dac
 
 * outputs, two units a leg (1:1 with the turnaround diode)
 XMO1A IB1   turn  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L, about 20 Mohm a leg

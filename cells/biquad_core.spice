@@ -15,8 +15,8 @@ xgm3 VDD VSS OUTP OUTN n1n n1p VCM ib3 CMO1 CMI1 gm_cell   $ feedback, outputs c
 xgm4 VDD VSS n1p n1n n1n n1p VCM ib4 CMO1 CMI1 gm_cell     $ damping, outputs crossed
 
 * range banks
-xbank1 n1p n1n RANGE VSS cap_bank wfixed=7.6 lfixed=7.6 wswitched=20.39 lswitched=20.39  $ 0.12 pF fixed, 5 x 0.84 pF switched a side
-xbank2 OUTP OUTN RANGE VSS cap_bank wfixed=2 lfixed=2 wswitched=28.02 lswitched=28.02 $ 9 fF fixed, the least MIM, 5 x 1.59 pF switched a side
+xbank1 n1p n1n RANGE VSS t4b t3b t2b t1b t0b cap_bank wfixed=6.7 lfixed=6.7 wswitched=17.3 lswitched=17.3 wtrim=6.1  $ 0.12 pF fixed, 5 x 0.61 pF switched and 31 trim units of 78 fF a side
+xbank2 OUTP OUTN RANGE VSS t4b t3b t2b t1b t0b cap_bank wfixed=2 lfixed=2 wswitched=23.8 lswitched=23.8 wtrim=8.4 $ 9 fF fixed, the least MIM, 5 x 1.15 pF switched and 31 trim units of 146 fF a side
 
 * wire loads
 cw_n1p  n1p  VSS 15f $ wire estimate

@@ -110,6 +110,9 @@ write supply.raw i(vop) i(von)
 .endc
 """
 
+# the banks' inverted trim pins T4B .. T0B at code 16, the untrimmed design
+CODE_16 = "0 rhigh rhigh rhigh rhigh"
+
 BANK_DECK = """
 * banks driven differentially, RANGE low and high
 vlow rlow 0 0
@@ -171,7 +174,7 @@ def bank_instances():
     """Each bank's instance parameters and each node's wire estimate, from biquad_core."""
     text = (ROOT / "cells" / "biquad_core.spice").read_text()
     banks = {}
-    for match in re.finditer(r"(?im)^(xbank[12])\s+\S+\s+\S+\s+\S+\s+\S+\s+cap_bank\s+([^$\n]*)", text):
+    for match in re.finditer(r"(?im)^(xbank[12])\s+(?:\S+\s+){9}cap_bank\s+([^$\n]*)", text):
         banks[match[1].lower()] = match[2].strip()
     wires = {}
     for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+(\S+)", text):
@@ -260,7 +263,7 @@ def characterise_banks(folder, header, netlist):
             node = f"{bank}_{level}"
             lines += [f"v{node}p {node}p 0 dc 1.25 ac 0.5",
                       f"v{node}n {node}n 0 dc 1.25 ac 0.5 180",
-                      f"x{node} {node}p {node}n r{level} 0 cap_bank {parameters}"]
+                      f"x{node} {node}p {node}n r{level} 0 {CODE_16} cap_bank {parameters}"]
             saves += [f"v({node}p)", f"i(v{node}p)"]
     body = BANK_DECK % {"banks": "\n".join(lines), "saves": " ".join(saves)}
     simulate(folder, "banks", body, header, [netlist])
