@@ -1,0 +1,396 @@
+"""Trim code search of both ranges at 27 C and 1.8 V, then the trimmed filter at its corner."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from meas import ac, raw, sat, thd
+from meas.common import MeasError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BITS = 5
+CODES = 1 << BITS
+UNTRIMMED = 16
+
+# range name: RANGE level, nominal cutoff, THD bench
+RANGES = {"1m": (0, 1e6, "thd_1m.sp"), "250k": (1, 250e3, "thd_250k.sp")}
+
+# the test-time trim runs at these, whatever the corner
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+
+# sat bench inputs: 0 and +-150 mV differential
+SAT_INPUTS = {"zero": (1.25, 1.25), "pos": (1.325, 1.175), "neg": (1.175, 1.325)}
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|"
+                   r"Unable to open|Undefined parameter|not a valid .* line|"
+                   r"Too (few|many) parameters for subcircuit|no such vector|"
+                   r"no such device", re.MULTILINE)
+
+POLL_SECONDS = 0.05
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ---- the search ----------------------------------------------------------
+
+@dataclass
+class Search:
+    target: float
+    code: int = 0
+    cutoffs: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+    @property
+    def cutoff(self):
+        return self.cutoffs[self.code]
+
+    @property
+    def error_pct(self):
+        return (self.cutoff / self.target - 1) * 100
+
+    @property
+    def converged(self):
+        return not self.problems
+
+
+def binary_search(measure, target):
+    """The code whose cutoff lies nearest target, for a cutoff that rises with the code.
+
+    Each bit from the MSB down is kept when its trial code still reads at or
+    below target, which leaves the largest such code; that code and the next
+    one up bracket target, and the nearer of the two is taken. A target
+    outside the codes' reach, a bracket that does not hold and a cutoff that
+    falls with the code are listed in problems.
+    """
+    search = Search(target)
+
+    def cutoff(code):
+        if code not in search.cutoffs:
+            search.cutoffs[code] = measure(code)
+        return search.cutoffs[code]
+
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if cutoff(trial) <= target:
+            code = trial
+
+    low = cutoff(code)
+    if code == CODES - 1:
+        search.code = code
+        search.problems.append(f"code {code} still reads {low:.6g} Hz, at or below "
+                               f"the target {target:.6g} Hz")
+    else:
+        high = cutoff(code + 1)
+        if low > target:
+            search.problems.append(f"code 0 already reads {low:.6g} Hz, above "
+                                   f"the target {target:.6g} Hz")
+        elif high <= target:
+            search.problems.append(f"codes {code} and {code + 1} read {low:.6g} and "
+                                   f"{high:.6g} Hz and do not bracket {target:.6g} Hz")
+        search.code = code if abs(low / target - 1) <= abs(high / target - 1) else code + 1
+
+    visited = sorted(search.cutoffs)
+    for lower, upper in zip(visited, visited[1:]):
+        if search.cutoffs[upper] <= search.cutoffs[lower]:
+            search.problems.append(f"code {upper} reads {search.cutoffs[upper]:.6g} Hz, "
+                                   f"not above code {lower} ({search.cutoffs[lower]:.6g} Hz)")
+    if search.code in (0, CODES - 1):
+        search.problems.append(f"the search ends on code {search.code}, so the range "
+                               "has no step to spare")
+    return search
+
+
+def pin_levels(code, vdd):
+    """T4 .. T0 of a code, in volts."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is outside 0 .. {CODES - 1}")
+    return [vdd * ((code >> bit) & 1) for bit in reversed(range(BITS))]
+
+
+# ---- decks -----------------------------------------------------------------
+
+def rewrite_header(header, temp, vdd):
+    """The corner's header at another temperature and supply; its process and capacitor corner stay."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+\s*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationError("the corner's header holds no single .temp and "
+                              ".param vdd= line to set the trim conditions with")
+    return text
+
+
+def circuit(bench_text):
+    """The circuit of a bench deck, its trim pins on sources vt4 .. vt0 and no control block."""
+    lines = bench_text.splitlines()[1:]
+    kept = []
+    inside = False
+    for line in lines:
+        if re.match(r"(?i)\s*\.control\b", line):
+            inside = True
+        elif re.match(r"(?i)\s*\.endc\b", line):
+            inside = False
+        elif not inside and not re.match(r"(?i)\s*(\.include\s+\S*cells/|\.end\s*$)", line):
+            kept.append(line)
+    text, count = re.subn(r"(?im)^(xdut\s.*\srange\s+\S+\s+)vdd\s+0\s+0\s+0\s+0(\s+biquad\s*)$",
+                          r"\1t4 t3 t2 t1 t0\2", "\n".join(kept))
+    if count != 1:
+        raise SimulationError("the bench deck has no single xdut line at code 16 "
+                              "(... range PD vdd 0 0 0 0 biquad)")
+    pins = "\n".join(f"vt{bit} t{bit} 0 dc 0" for bit in reversed(range(BITS)))
+    return f"{text}\n\n* trim code, set by alter\n{pins}\n"
+
+
+def control_line(bench_text, command):
+    """The first line of a bench's control block that starts with command."""
+    match = re.search(rf"(?ims)^\.control\b.*?^(\s*{command}\s[^\n]*)", bench_text)
+    if not match:
+        raise SimulationError(f"the bench deck has no '{command}' line in its control block")
+    return match[1].strip()
+
+
+def tone(bench_text, source):
+    """The sin arguments of a THD bench's input source, as a vector for alter."""
+    match = re.search(rf"(?im)^{source}\s.*\bsin\(([^)]*)\)", bench_text)
+    if not match:
+        raise SimulationError(f"the THD deck has no sin() on {source}")
+    return f"[ {match[1].strip()} ]"
+
+
+# ---- one ngspice session -------------------------------------------------
+
+class Session:
+    """ngspice in pipe mode, fed one step at a time, so that the kit loads once."""
+
+    def __init__(self, folder, name, deck):
+        self.folder = folder
+        self.name = name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        self.log = folder / f"{name}.log"
+        self.handle = self.log.open("w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=self.handle,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.steps = 0
+        self.read = 0
+        self.run(["set num_threads=1", f"source {name}.sp"])
+
+    def run(self, commands):
+        """Send commands and wait until ngspice has carried them out."""
+        self.steps += 1
+        marker = self.folder / f"{self.name}.step{self.steps}"
+        marker.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo done > {marker.name}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.name}: ngspice has stopped (log {self.log})") from None
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"{self.name}: ngspice stopped with exit status "
+                                      f"{self.process.returncode} (log {self.log})")
+            time.sleep(POLL_SECONDS)
+        self.check()
+
+    def check(self):
+        self.handle.flush()
+        text = self.log.read_text()
+        found = ERROR.search(text, self.read)
+        self.read = len(text)
+        if found:
+            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+            raise SimulationError(f"{self.name}: {line.strip()} (log {self.log})")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            status = self.process.wait()
+            if status != 0:
+                raise SimulationError(f"{self.name}: ngspice ended with exit status {status}")
+        self.handle.close()
+        text = self.log.read_text()
+        if ERROR.search(text, self.read):
+            raise SimulationError(f"{self.name}: an error was logged at the end (log {self.log})")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.handle.close()
+
+
+class Filter:
+    """The filter of the ac bench in one session, set to a range and code by alter."""
+
+    def __init__(self, folder, name, deck, vdd, ac_command):
+        self.session = Session(folder, name, deck)
+        self.vdd = vdd
+        self.ac_command = ac_command
+
+    def set(self, band, code):
+        level = self.vdd * RANGES[band][0]
+        pins = pin_levels(code, self.vdd)
+        return [f"alter vrange dc={level:g}"] + [
+            f"alter vt{bit} dc={value:g}" for bit, value in zip(reversed(range(BITS)), pins)]
+
+    def cutoff(self, band, code, label):
+        path = self.session.folder / f"{label}_{band}_{code}.raw"
+        path.unlink(missing_ok=True)
+        self.session.run(self.set(band, code) + [
+            "destroy all", self.ac_command,
+            f"write {path.name} v(outp) v(outn) v(srcp) v(srcn)"])
+        if not path.exists():
+            raise SimulationError(f"{path}: the session wrote no such file")
+        fc, q = ac.measure(str(path))
+        return fc, q
+
+    def listings(self, band, code):
+        """Saturation margins at 0 and +-150 mV differential DC, one a listing."""
+        files = []
+        for name, (plus, minus) in SAT_INPUTS.items():
+            path = self.session.folder / f"sat_{name}.txt"
+            path.unlink(missing_ok=True)
+            self.session.run(self.set(band, code) + [
+                "set altshow", f"alter vsrcp dc={plus:g}", f"alter vsrcn dc={minus:g}",
+                "destroy all", "op",
+                f'echo "{sat.BEGIN}" > {path.name}',
+                f"show m : vds vdsat vgs id >> {path.name}",
+                f'echo "{sat.END}" >> {path.name}'])
+            files.append(path)
+        self.session.run(["alter vsrcp dc=1.25", "alter vsrcn dc=1.25"])
+        return files
+
+    def distortion(self, band, code, bench_text, f0):
+        path = self.session.folder / f"thd_{band}_{code}.raw"
+        path.unlink(missing_ok=True)
+        self.session.run(self.set(band, code) + [
+            f"alter @vsrcp[sin] = {tone(bench_text, 'vsrcp')}",
+            f"alter @vsrcn[sin] = {tone(bench_text, 'vsrcn')}",
+            control_line(bench_text, "option"),
+            "destroy all", control_line(bench_text, "tran"),
+            "linearize v(outp) v(outn)",
+            f"write {path.name} v(outp) v(outn)"])
+        if not path.exists():
+            raise SimulationError(f"{path}: the session wrote no such file")
+        return thd.measure(str(path), f0, 9)["thd_db"]
+
+    def close(self):
+        self.session.close()
+
+    def kill(self):
+        self.session.kill()
+
+
+# ---- the bench -------------------------------------------------------------
+
+def environment():
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set; the trim bench runs under signoff")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def deck(header, netlist, body):
+    includes = [netlist, ROOT / "cells" / "biquad.spice", ROOT / "cells" / "biquad_core.spice"]
+    lines = ["* trim search", header.rstrip()] + [f'.include "{path}"' for path in includes]
+    return "\n".join(lines + [body, ".end", ""])
+
+
+def run(skip, sweep):
+    folder, header, netlist, vdd = environment()
+    bench = (ROOT / "benches" / "ac.sp").read_text()
+    body = circuit(bench)
+    ac_command = control_line(bench, "ac")
+    figures = []
+    sessions = []
+
+    try:
+        if sweep:
+            corner = Filter(folder / "sweep", "sweep", deck(header, netlist, body), vdd, ac_command)
+            sessions.append(corner)
+            for band in RANGES:
+                for code in range(CODES):
+                    fc, _ = corner.cutoff(band, code, "sweep")
+                    figures.append((f"fc_{band}_code{code}_khz", fc / 1e3))
+            corner.close()
+            return figures
+
+        trim = Filter(folder / "search", "search",
+                      deck(rewrite_header(header, TRIM_TEMP, TRIM_VDD), netlist, body),
+                      TRIM_VDD, ac_command)
+        sessions.append(trim)
+        searches = {}
+        for band, (_, nominal, _) in RANGES.items():
+            searches[band] = binary_search(lambda code, band=band: trim.cutoff(band, code, "search")[0],
+                                           nominal)
+        trim.close()
+
+        corner = Filter(folder / "corner", "corner", deck(header, netlist, body), vdd, ac_command)
+        sessions.append(corner)
+        held = {band: corner.cutoff(band, search.code, "held")[0] for band, search in searches.items()}
+        listings = corner.listings("1m", searches["1m"].code)
+        distortion = {}
+        for band, (_, nominal, thd_bench) in RANGES.items():
+            text = (ROOT / "benches" / thd_bench).read_text()
+            distortion[band] = corner.distortion(band, searches[band].code, text, nominal / 5)
+        corner.close()
+    except BaseException:
+        for session in sessions:
+            session.kill()
+        raise
+
+    for band, search in searches.items():
+        visited = ", ".join(f"{code}: {fc / 1e3:.2f}" for code, fc in sorted(search.cutoffs.items()))
+        print(f"# {band} range at {TRIM_TEMP} C and {TRIM_VDD} V, kHz by code: {visited}")
+        for problem in search.problems:
+            print(f"# {band} range: {problem}")
+    for band, search in searches.items():
+        nominal = RANGES[band][1]
+        figures += [(f"code_{band}", search.code),
+                    (f"fc_trim_{band}_khz", search.cutoff / 1e3),
+                    (f"fc_held_{band}_khz", held[band] / 1e3)]
+    figures += [("trim_err_pct", searches[band].error_pct) for band in RANGES]
+    figures += [("held_err_pct", (held[band] / RANGES[band][1] - 1) * 100) for band in RANGES]
+    for path in listings:
+        kept, _, _ = sat.select(sat.parse(path.read_text(), str(path)), "m.xdut.", skip)
+        device = sat.worst(kept)
+        figures.append(("margin_mv", device.margin * 1e3))
+        print(f"# worst device in {path.name}: {device.name}")
+    figures += [("thd_db", distortion[band]) for band in RANGES]
+    figures.append(("search_misses", sum(not search.converged for search in searches.values())))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.trim", description=__doc__)
+    parser.add_argument("--skip", action="append", default=[],
+                        help="devices the saturation margin sets aside, as in the sat bench (repeatable)")
+    parser.add_argument("--sweep", action="store_true",
+                        help="print the cutoff of every code on both ranges at the corner instead")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        figures = run(args.skip, args.sweep)
+    except (SimulationError, MeasError, raw.RawError, sat.ListingError) as error:
+        print(f"meas.trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
