@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread layout model plot plots
+.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends trim-fault layout model plot plots
 
 all: typical
 
@@ -241,3 +241,15 @@ cutoff-spread: $(LAYOUT)
 	$(PYTHON) doc/cutoff_spread.py --ac $(SPREAD)/ac --mim $(SPREAD)/mim \
 		--ac-command "$(SPREAD_AC)" --mim-command "$(SPREAD_MIM)" > $(RECORDS)/cutoff_spread.md.new
 	mv $(RECORDS)/cutoff_spread.md.new $(RECORDS)/cutoff_spread.md
+
+# ---- cutoff trim -----------------------------------------------------------
+
+TRIM_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+TRIM_SWEEP   := signoff sim records/trim.toml trim_sweep --corner $(TRIM_CORNERS) -j $(JOBS) --out build/records/trim_sweep
+
+# every code of both ranges at five corners, the plot and its record
+trim-sweep: $(LAYOUT)
+	@mkdir -p $(RECORDS) build/records
+	@$(RUN); run build/records/trim_sweep.log "$(TRIM_SWEEP)"
+	$(PYTHON) doc/trim_plot.py --sweep build/records/trim_sweep --command "$(TRIM_SWEEP)" > $(RECORDS)/trim_sweep.md.new
+	mv $(RECORDS)/trim_sweep.md.new $(RECORDS)/trim_sweep.md

@@ -322,11 +322,14 @@ def run(skip, sweep):
         if sweep:
             corner = Filter(folder / "sweep", "sweep", deck(header, netlist, body), vdd, ac_command)
             sessions.append(corner)
+            rows = ["range,code,fc_khz"]
             for band in RANGES:
                 for code in range(CODES):
                     fc, _ = corner.cutoff(band, code, "sweep")
                     figures.append((f"fc_{band}_code{code}_khz", fc / 1e3))
+                    rows.append(f"{band},{code},{fc / 1e3:.6g}")
             corner.close()
+            (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
             return figures
 
         trim = Filter(folder / "search", "search",
