@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/gm_cell.mag
 MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends trim-fault layout model plot plots
+.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends layout model plot plots
 
 all: typical
 
@@ -253,3 +253,21 @@ trim-sweep: $(LAYOUT)
 	@$(RUN); run build/records/trim_sweep.log "$(TRIM_SWEEP)"
 	$(PYTHON) doc/trim_plot.py --sweep build/records/trim_sweep --command "$(TRIM_SWEEP)" > $(RECORDS)/trim_sweep.md.new
 	mv $(RECORDS)/trim_sweep.md.new $(RECORDS)/trim_sweep.md
+
+TRIM_ENDS         := build/records/trim_ends
+TRIM_ENDS_BENCHES := $(foreach bench,ac thd_1m thd_250k cmfb sat noise power,$(bench)_code0 $(bench)_code31)
+TRIM_ENDS_RUN     := signoff sim $(TRIM_ENDS)/trim_ends.toml $(TRIM_ENDS_BENCHES) --corner $(TRIM_CORNERS) -j $(JOBS) --out $(TRIM_ENDS)/run
+TRIM_GM_RUN       := signoff sim $(CONFIG) gm_ends sat_top --corner $(TRIM_CORNERS) -j $(JOBS) --out $(TRIM_ENDS)/gm
+
+# every figure that the code moves, at codes 0 and 31, once at five corners
+trim-ends: $(LAYOUT)
+	@mkdir -p $(RECORDS) $(TRIM_ENDS)
+	$(PYTHON) doc/trim_ends.py decks $(TRIM_ENDS)
+	@$(SECTION); \
+	out=$(RECORDS)/trim_ends.md; \
+	printf '# Trim end codes\n\nWritten by `make trim-ends` (doc/trim_ends.py) from the runs below; do not edit.\n' > $$out; \
+	printf '\nThe benches of the filter run with every trim pin low (code 0) and every trim pin high (code 31), PD low, at five corners. All four gm_cells run from the extracted layout, and bias, trim_dac, cap_bank and ctrl as schematics. The Gm error comes from the gm_ends bench, one gm_cell on the bias block'"'"'s current at each code. A missed row in a section below belongs to the code-16 benches that the configuration includes and does not apply here.\n' >> $$out; \
+	section "## Benches at codes 0 and 31" "$(TRIM_ENDS_RUN)" '^Not a sign-off' $(TRIM_ENDS)/run >> $$out; \
+	section "## Gm error and saturation margin on the end-code rows" "$(TRIM_GM_RUN)" '^Not a sign-off|^gm_ends ' $(TRIM_ENDS)/gm >> $$out; \
+	printf '\n## Figures\n\nThe worst of each bench over its ranges and operating points (least for the phase margin and the saturation margin, largest otherwise).\n\n' >> $$out; \
+	$(PYTHON) doc/trim_ends.py report --ends $(TRIM_ENDS)/run --gm $(TRIM_ENDS)/gm >> $$out
