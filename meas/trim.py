@@ -201,16 +201,19 @@ class Session:
                 raise SimulationError(f"{self.name}: ngspice stopped with exit status "
                                       f"{self.process.returncode} (log {self.log})")
             time.sleep(POLL_SECONDS)
-        self.check()
+        return self.check()
 
     def check(self):
+        """The log written since the last step, which must hold no error."""
         self.handle.flush()
         text = self.log.read_text()
         found = ERROR.search(text, self.read)
+        new = text[self.read:]
         self.read = len(text)
         if found:
             line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
             raise SimulationError(f"{self.name}: {line.strip()} (log {self.log})")
+        return new
 
     def close(self):
         if self.process.poll() is None:
@@ -271,6 +274,19 @@ class Filter:
             files.append(path)
         self.session.run(["alter vsrcp dc=1.25", "alter vsrcn dc=1.25"])
         return files
+
+    def power(self, band, code, bench_text):
+        """power_uw as the power bench prints it, from its own control block less its save line."""
+        block = re.search(r"(?ims)^\.control\b(.*?)^\.endc\b", bench_text)
+        if not block:
+            raise SimulationError("the power deck has no control block")
+        lines = [line.strip() for line in block[1].splitlines()
+                 if line.strip() and not re.match(r"(?i)\s*(\*|save\b)", line)]
+        text = self.session.run(self.set(band, code) + ["destroy all"] + lines)
+        values = re.findall(r"(?m)^power_uw = (\S+)\s*$", text)
+        if not values:
+            raise SimulationError(f"{self.session.name}: the power deck printed no power_uw")
+        return float(values[-1])
 
     def distortion(self, band, code, bench_text, f0):
         path = self.session.folder / f"thd_{band}_{code}.raw"
@@ -346,6 +362,7 @@ def run(skip, sweep):
         sessions.append(corner)
         held = {band: corner.cutoff(band, search.code, "held")[0] for band, search in searches.items()}
         listings = corner.listings("1m", searches["1m"].code)
+        power = corner.power("1m", searches["1m"].code, (ROOT / "benches" / "power.sp").read_text())
         distortion = {}
         for band, (_, nominal, thd_bench) in RANGES.items():
             text = (ROOT / "benches" / thd_bench).read_text()
@@ -374,6 +391,7 @@ def run(skip, sweep):
         figures.append(("margin_mv", device.margin * 1e3))
         print(f"# worst device in {path.name}: {device.name}")
     figures += [("thd_db", distortion[band]) for band in RANGES]
+    figures.append(("power_uw", power))
     figures.append(("search_misses", sum(not search.converged for search in searches.values())))
     return figures
 

@@ -456,3 +456,222 @@ and cycle count with the measurements' own coherence test, which then
 stopped the run. With twelve digits there too, the 1 MHz records read an
 SNDR of 49.5 dB (was 49.0 dB) and an IM3 of -68.7 dBc (was -67.2 dBc). The
 250 kHz step, 78.125 ns, was exact before and its figures did not move.
+
+## Cutoff trim
+
+Pins T4 (MSB) to T0 set a static trim code for the selected range, and code
+16 (T4 high) is the untrimmed design. Each range is trimmed by what sets its
+cutoff. The 250 kHz range is three quarters MIM, so bank units move it. The
+1 MHz range is device capacitance and the 2 pF load, so the trim there moves
+I0 through a current DAC on the bias turnaround. A higher code gives a
+higher cutoff on both ranges. The pins drive switch networks directly,
+through the inverted copies that ctrl makes.
+
+### Bank units (250 kHz range)
+
+Each bank has 31 trim units a side on five bottom plates (trimp0 to trimp4,
+trimn0 to trimn4), with 2^k units on bit k. A unit is connected when RANGE
+is high and its bit is low, so the connected capacitance falls as the code
+rises. Every unit has its own RANGE switch at the plate and a code switch to
+VSS, both nfet_01v8 at W/L = 0.5/0.5. The five range plates of each side
+lost the 15 units that code 16 connects, so the node capacitance at code 16
+is what it was.
+
+| Bank | Trim unit | MIM a unit at tt | Share of the 250 kHz node | Range plates, 5 a side |
+|---|---|---|---|---|
+| node 1 (xbank1) | 6.1 um square | 78 fF | 1.4 % | 17.3 um square (was 20.39) |
+| node 2 (xbank2) | 8.4 um square | 146 fF | 1.4 % | 23.8 um square (was 28.02) |
+
+The units keep the same share of both nodes, so Q stays put across the
+codes (0.700 to 0.703 at tt). On the 1 MHz range every trim plate floats
+behind its open RANGE switch whatever the code, so the banks add the same
+small load at every code. Node 1's fixed MIM went from 7.6 um to 6.7 um to
+bring Q of the 1 MHz range back to 0.705 (see the note on the 1 MHz cutoff
+below).
+
+### Current DAC (1 MHz range)
+
+trim_dac takes one unit of the reference diode (0.45 uA) into an 11-unit
+nfet_01v8 diode, so each DAC unit (w = 1, l = 8, the turnaround diode's
+unit) carries about 41 nA, 1/66 of I0. Seven fixed units and the switched
+units of the bits with T<k> low draw their current out of the turnaround
+diode, which now has 8 PMOS units where it had 6. At code 16 the DAC draws
+22 units, which is what the two extra turnaround units give, so
+
+    I0(code) = I0(16) * (1 + (code - 16)/66)
+
+A bit is switched at the gates of its units (to dacn or to VSS), so an off
+unit keeps its drain on the turnaround and no current is thrown away. On
+the 250 kHz range the switch network holds the bits at code 16 (bits 3 to 0
+on, bit 4 off) whatever the pins say. PD high opens a PMOS header above the
+reference unit and pulls dacn to VSS, so the DAC draws nothing.
+
+| Figure at tt | Code 0 | Code 16 | Code 31 | Source |
+|---|---|---|---|---|
+| I0 of one cell | 2.125 uA | 2.779 uA | 3.396 uA | gm_ends bench at codes 0 and 31, an operating point of the filter at code 16 |
+| I0 against code 16 | 0.764 | 1 | 1.222 | |
+
+The extra supply current at code 16 is 1.67 uA at tt (152.72 against
+151.04 uA, an operating point of the filter before and after), and I0 at
+code 16 is 0.2 % above its old value.
+
+### Step and span
+
+From `make trim-sweep` (doc/records/trim_sweep.md), every code of both
+ranges at each corner's own conditions, extracted gm_cell in all four
+positions, bias, trim_dac, cap_bank and ctrl as schematics:
+
+| Range | Span at tt (code 0 to 31) | Largest step, five corners | Least step, five corners |
+|---|---|---|---|
+| 1 MHz | 835.8 to 1051.7 kHz | 1.00 % | 0.50 % |
+| 250 kHz | 203.9 to 307.7 kHz | 1.74 % | 1.02 % |
+
+The cutoff rises with every code at every corner. At 27 C and 1.8 V the slow
+process with high capacitors needs code 30 on the 1 MHz range and code 26 on
+the 250 kHz range, and the fast process with low capacitors needs codes 17
+and 6, so both ranges keep at least one step to spare at each end (the
+1 MHz range exactly one at the slow end).
+
+### Code 16
+
+From `signoff sim signoff/sassafras_biquad.toml function ac thd_1m thd_250k gm
+psrr noise cmfb power sat startup sideband model --corner tt` on the
+extracted core, code 16 reads as below against the figures before the trim.
+
+| Figure at tt | Before | Code 16 |
+|---|---|---|
+| fc_1m_khz, q_1m | 979.3 kHz, 0.708 | 956.0 kHz, 0.705 |
+| fc_250k_khz, q_250k | 248.3 kHz, 0.700 | 246.9 kHz, 0.701 |
+| power_uw | 272 | 274.9 |
+
+### The trim search
+
+The trim bench (`python3 -m meas.trim`, a command bench) finds the code of
+each range by binary search on the ac deck at 27 C and 1.8 V for each
+corner's process and capacitor corner. It keeps one ngspice session for the
+search, feeds it one step at a time through a pipe and moves the range and
+code pins with alter, so the kit loads once and a step takes under a second.
+The MSB-first search keeps the largest code that reads at or below the
+nominal cutoff and then takes the nearer of that code and the next. A
+second session at the corner's own temperature and supply holds those codes
+and measures the cutoff, the saturation margin of the 1 MHz range (0 and
++-150 mV DC, as the sat bench) and THD at 100 mV peak and fc/5 (as the THD
+benches). A search that ends on code 0 or 31, whose codes do not bracket
+the nominal cutoff, or whose cutoff falls with the code counts in
+search_misses, which the row trim_search holds at 0.
+
+From `signoff sim signoff/sassafras_biquad.toml trim --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, extracted core:
+
+| Corner | Code, 1 MHz / 250 kHz | Trimmed error, 1 MHz / 250 kHz | Held error, 1 MHz / 250 kHz | Least Vds - Vdsat | THD, 1 MHz / 250 kHz |
+|---|---|---|---|---|---|
+| tt | 23 / 17 | +0.24 / +0.12 % | +0.24 / +0.12 % | 87.0 mV | -68.7 / -79.3 dBc |
+| ss_cold | 30 / 26 | +0.27 / +0.39 % | +2.36 / +2.62 % | 69.5 mV | -70.9 / -74.6 dBc |
+| ss_hot | 30 / 26 | +0.27 / +0.39 % | -9.83 / -9.24 % | 31.9 mV | -68.0 / -65.7 dBc |
+| ff_cold | 17 / 6 | +0.19 / +0.34 % | +7.16 / +7.40 % | 130.7 mV | -63.2 / -66.5 dBc |
+| ff_hot | 17 / 6 | +0.19 / +0.34 % | -5.34 / -5.28 % | 104.8 mV | -67.3 / -68.1 dBc |
+
+The held code drifts by -9.8 % at ss_hot and +7.4 % at ff_cold, close to the
+-9.4 % and +7.1 % that the cutoff-spread record predicts. One corner takes
+about 75 s on one core.
+
+### End codes
+
+The gm_ends bench biases one gm_cell from the bias block at codes 0 and 31
+and sweeps it as the gm bench does. The sat_top bench is the sat bench at
+code 31. Both run the extracted gm_cell at five corners. `make trim-ends JOBS=2`
+writes each bench that the code moves at codes 0 and 31 into
+build/records/trim_ends (doc/trim_ends.py) and runs
+
+    signoff sim build/records/trim_ends/trim_ends.toml ac_code0 ac_code31 thd_1m_code0 thd_1m_code31 thd_250k_code0 thd_250k_code31 cmfb_code0 cmfb_code31 sat_code0 sat_code31 noise_code0 noise_code31 power_code0 power_code31 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_ends/run
+    signoff sim signoff/sassafras_biquad.toml gm_ends sat_top --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_ends/gm
+
+with the extracted gm_cell in all four positions. The worst figure of each
+bench (doc/records/trim_ends.md):
+
+| Figure | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| cutoff, 1 MHz range (kHz) | 0 | 835.8 | 820.2 | 733.3 | 927.1 | 826.3 |
+| cutoff, 1 MHz range (kHz) | 31 | 1052 | 1029 | 906.5 | 1174 | 1030 |
+| Q, 1 MHz range | 0 | 0.7031 | 0.702 | 0.6974 | 0.7018 | 0.6992 |
+| Q, 1 MHz range | 31 | 0.7057 | 0.7014 | 0.6962 | 0.7054 | 0.7032 |
+| cutoff, 250 kHz range (kHz) | 0 | 203.9 | 181.4 | 160.5 | 251.8 | 222 |
+| cutoff, 250 kHz range (kHz) | 31 | 307.7 | 278.8 | 246.5 | 372.3 | 328.2 |
+| Q, 250 kHz range | 0 | 0.6996 | 0.6937 | 0.6904 | 0.7002 | 0.6995 |
+| Q, 250 kHz range | 31 | 0.7029 | 0.6964 | 0.6929 | 0.7043 | 0.7033 |
+| THD, 1 MHz range (dBc) | 0 | -61.47 | -58.74 | -62.38 | -57.48 | -63.39 |
+| THD, 1 MHz range (dBc) | 31 | -70.09 | -71.28 | -68.12 | -66.09 | -71.21 |
+| THD, 250 kHz range (dBc) | 0 | -78.28 | -72.69 | -64.84 | -66.1 | -67.74 |
+| THD, 250 kHz range (dBc) | 31 | -80.75 | -75.25 | -66.14 | -68.82 | -70.56 |
+| least CMFB phase margin, both ranges (deg) | 0 | 76 | 78.96 | 78.42 | 74.16 | 73.31 |
+| least CMFB phase margin, both ranges (deg) | 31 | 76.54 | 79.85 | 79.67 | 74.43 | 73.81 |
+| least Vds - Vdsat, 1 MHz range (mV) | 0 | 154.9 | 140.6 | 127.1 | 178.2 | 161.5 |
+| least Vds - Vdsat, 1 MHz range (mV) | 31 | 65.48 | 67.38 | 29.02 | 95.44 | 62.27 |
+| output noise, 1 MHz range (uVrms) | 0 | 222.3 | 211.4 | 239.7 | 209.8 | 238.6 |
+| output noise, 1 MHz range (uVrms) | 31 | 229.2 | 217.9 | 246.7 | 215.4 | 245.1 |
+| power, 1 MHz range (uW) | 0 | 214.6 | 186 | 189.7 | 241.4 | 244.6 |
+| power, 1 MHz range (uW) | 31 | 331.6 | 284.2 | 290.8 | 373.9 | 378.6 |
+| largest Gm error, bias block's I0 (%) | 0 | 1.722 | 3.703 | 3.179 | 4.971 | 3.215 |
+| largest Gm error, bias block's I0 (%) | 31 | 0.7792 | 2.25 | 2.694 | 1.609 | 1.743 |
+
+Three figures sit close to their limits at an end code: the Gm error at
+code 0 and ff_cold (4.97 % against 5 %), the saturation margin at code 31
+and ss_hot (29 mV) and, on the 250 kHz range at code 0 and ss_hot, a cutoff
+of 160.5 kHz, below the 162.5 kHz that the untrimmed row allows. The last
+is a code that no part needs, since a slow part trims to code 26. Power at
+the end codes is given for completeness, since the power row holds code 16.
+
+### Planted fault
+
+tests/faults/trim_msb_half.patch leaves bit 4 of the bank trim with 8 units
+a side in place of 16. Codes 0 to 15 then lose 8 units of the 250 kHz
+range capacitance, and a fast part can no longer reach 250 kHz. Applied to a
+copy of the project, `signoff sim signoff/sassafras_biquad.toml trim
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` read a trimmed error of
++3.02 % at ff_cold and ff_hot (code 0 at 257.6 kHz), so trim_fc failed
+there, and trim_search failed too. The run did not crash and the other
+corners stayed met. The margin over the 3 % limit is small, since the MSB at
+half weight still reaches 8 of the 10.5 units that a fast part needs.
+
+## Bank switches of one size put a 2.1 % step at code 16
+
+The first banks gave every bit one pair of switches (W/L = 4/0.5), whatever
+its weight. On the 250 kHz range the step from code 15 to 16 read 2.13 % at
+tt against 1.17 % for the next step (ac at codes 0, 8, 15, 16, 17, 24 and 31
+in one deck). An open bit keeps the channel capacitance of its closed RANGE
+switch and the junction of its code switch, about 12 fF whatever its weight,
+so the four low bits leave more behind than bit 4 alone. Each unit now has
+its own pair of small switches, so what an open bit leaves behind scales with
+its weight, and the step at code 16 reads 1.32 %.
+
+## The trim plates took 2.4 % off the 1 MHz cutoff
+
+With the trim units in place, the 1 MHz range at code 16 read 954.4 kHz
+against 979.3 kHz at tt, and it reads 956.0 kHz in the present design.
+Setting the 20 new bottom-plate estimates of the present design to zero
+gives 980.7 kHz, so the fringe of the small plates (about 1.6 fF a unit on
+node 1, 2.4 fF on node 2) is the cause. The first DAC had steps of 1/90 of
+I0 and reached 1.164 times I0 at code 31, which gave 982 kHz at code 31 for
+the slow process with high capacitors at 27 C, short of 1 MHz. The DAC now
+steps by 1/66 of I0 (seven fixed units and two extra turnaround units), so
+the slow corner reaches 1 MHz at code 30. The extra plates also raised Q of
+the 1 MHz range to 0.711, and node 1's fixed MIM went from 7.6 to 6.7 um,
+which brings it back to 0.705 at tt. The top of the span costs saturation margin: 29 mV is left
+at code 31 and ss_hot, against 74 mV at code 16.
+
+## The saturation row read the ctrl inverters
+
+With ctrl in the filter, the sat bench judged the inverters' on devices,
+which sit in triode by design, and read -732 mV at tt. The bench now sets
+aside devices under xctrl, and those named XSW (the trim DAC's switches).
+
+## Power at the typical part's trimmed code
+
+A typical part trims the 1 MHz range to code 23, where I0 is 10.6 % above
+code 16. The power bench at code 23 and tt reads 301.3 uW (`signoff sim` of
+power.sp with the pins at code 23, extracted core), against 274.9 uW at
+code 16 and the specification's 300 uW, which the power row holds at the
+untrimmed code. The cause is the 2.4 % of 1 MHz cutoff that the trim plates
+take at code 16, which the DAC buys back with I0. Merged bottom plates for
+the units of one bit, once the banks are drawn, would give back most of it.
+This is not fixed.
