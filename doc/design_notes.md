@@ -555,8 +555,8 @@ The MSB-first search keeps the largest code that reads at or below the
 nominal cutoff and then takes the nearer of that code and the next. A
 second session at the corner's own temperature and supply holds those codes
 and measures the cutoff, the saturation margin of the 1 MHz range (0 and
-+-150 mV DC, as the sat bench) and THD at 100 mV peak and fc/5 (as the THD
-benches). A search that ends on code 0 or 31, whose codes do not bracket
++-150 mV DC, as the sat bench), the power of the 1 MHz range (as the power
+bench) and THD at 100 mV peak and fc/5 (as the THD benches). A search that ends on code 0 or 31, whose codes do not bracket
 the nominal cutoff, or whose cutoff falls with the code counts in
 search_misses, which the row trim_search holds at 0.
 
@@ -668,10 +668,10 @@ aside devices under xctrl, and those named XSW (the trim DAC's switches).
 ## Power at the typical part's trimmed code
 
 A typical part trims the 1 MHz range to code 23, where I0 is 10.6 % above
-code 16. The power bench at code 23 and tt reads 301.3 uW (`signoff sim` of
-power.sp with the pins at code 23, extracted core), against 274.9 uW at
-code 16 and the specification's 300 uW, which the power row holds at the
-untrimmed code. The cause is the 2.4 % of 1 MHz cutoff that the trim plates
+code 16. The trim bench runs the power bench's transient at that code and
+reads 301.3 uW at tt (`signoff sim signoff/sassafras_biquad.toml trim
+--corner tt`, extracted core), against 274.9 uW at code 16 and the
+specification's 300 uW, which the power row holds at the untrimmed code. The cause is the 2.4 % of 1 MHz cutoff that the trim plates
 take at code 16, which the DAC buys back with I0. Merged bottom plates for
 the units of one bit, once the banks are drawn, would give back most of it.
 This is not fixed.
