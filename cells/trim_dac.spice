@@ -3,14 +3,14 @@
 .subckt trim_dac VDD VSS IREF TURN PD RANGE RANGEB T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B
 
 * reference unit
-XSWPD fsrc  PD    VDD  VDD sky130_fd_pr__pfet_01v8    w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWPD fsrc  PD    VDD  VDD sky130_fd_pr__pfet_01v8    w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ header, open while PD is high
 XMF   dacn  IREF  fsrc VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit of the reference diode
 XSWPL dacn  PD    VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds every DAC gate low while PD is high
 
 * divider diode
 * Each DAC unit mirrors an eleventh of the reference unit, about 41 nA or
 * 1/66 of I0 at tt, so a code step moves the 1 MHz cutoff by about 0.7 %.
-XMD1  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the turnaround diode's unit, so that a DAC unit matches it
 XMD2  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,7 +25,7 @@ XMD11 dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd
 * fixed units
 * Code 16 draws 15 switched and 7 fixed units, 22/11 of a reference unit, which
 * the two extra turnaround units supply.
-XMUF1  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUF1  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a DAC unit
 XMUF2  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUF3  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUF4  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,8 +41,8 @@ XMUF7  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 p
 * and stays a saturated device to the sat bench.
 
 * bit 0
-XMU0_1  TURN  gate0 VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW0R   dacn  RANGE  gate0 VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU0_1  TURN  gate0 VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a DAC unit
+XSW0R   dacn  RANGE  gate0 VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l = 1 keeps the leakage of an open switch far under a unit's 41 nA
 XSW0T   dacn  T0B    gate0 VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0OR  gate0 RANGEB off0  VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0OT  off0  T0     VSS   VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
