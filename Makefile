@@ -130,19 +130,24 @@ bias-leg: $(LAYOUT) $(MODEL)
 		"env -C $(BIAS_LEG)/tree signoff sim signoff/sassafras_biquad.toml ac function model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out ../run" \
 		'^Not a sign-off' $(BIAS_LEG)/run >> $$out
 
-# RANGE up, then down, after power-up: common-mode recovery at tt and ss_hot
+# RANGE changes at every corner: the bench of the range rows, then a change
+# soon after power-up, while the switched plates still sit near VCM
+RANGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
 range-change: $(LAYOUT)
 	@mkdir -p $(RECORDS) build/records/range_change
 	@$(SECTION); \
 	out=$(RECORDS)/range_change.md; \
 	printf '# Range-change record\n\nWritten by `make range-change` from the logs that signoff sim leaves; do not edit.\n' > $$out; \
-	printf '\nThe deck powers the filter up on the 1 MHz range, raises RANGE at 60 us with a 10 ns edge through 1 kohm, and lowers it again at 200 us. Each edge is judged up to the next one, or up to the end of the record at 300 us. The settling figures (to_250k_settle_us, to_1m_settle_us) run from the RANGE crossing at half of VDD until the common mode of node 1 and that of the output both stay within 10 mV of the value that each holds at the end of that stretch. The step figures (to_250k_step_mv, to_1m_step_mv) are the largest common-mode departure from that value, and bottom1_v and bottom2_v are the floating bottom plates of the node 1 and node 2 banks 1 us before RANGE rises. All four gm_cells run from the extracted layout, and bias and cap_bank run as schematics.\n' >> $$out; \
-	for corner in tt ss_hot; do \
-		folder=build/records/range_change/$$corner; \
-		section "## $$corner" \
-			"signoff sim records/range_change.toml range_change --corner $$corner --out $$folder" \
-			'^range_change |^Not a sign-off' $$folder >> $$out; \
-	done
+	printf '\nEach RANGE edge comes from a logic driver with a 10 ns edge through 1 kohm and is judged up to the next edge or the end of the record. The settling figures (to_250k_settle_us, to_1m_settle_us) run from the RANGE crossing at half of VDD until the common mode of node 1 and that of the output both stay within 10 mV of the value that each holds at the end of that stretch. The step figures (to_250k_step_mv, to_1m_step_mv) are the largest common-mode departure from that value, and bottom1_v and bottom2_v are the switched plates of the node 1 and node 2 banks 1 us before RANGE rises. All four gm_cells run from the extracted layout, and the other blocks as schematics.\n' >> $$out; \
+	section "## From the running level, and back from 0 V" \
+		"signoff sim $(CONFIG) range_change --corner $(RANGE_CORNERS) -j $(JOBS) --out build/records/range_change/rows" \
+		'^range_change |^Not a sign-off' build/records/range_change/rows >> $$out; \
+	printf '\nThe filter starts from its operating point on the 1 MHz range, RANGE rises at 5 us and falls at 60 us, and the record ends at 140 us. This bench carries the rows range_up and range_down.\n' >> $$out; \
+	section "## Soon after power-up" \
+		"signoff sim records/range_change.toml range_change_powerup --corner $(RANGE_CORNERS) -j $(JOBS) --out build/records/range_change/powerup" \
+		'^range_change_powerup |^Not a sign-off' build/records/range_change/powerup >> $$out; \
+	printf '\nThe filter powers up on the 1 MHz range from 0 V, RANGE rises at 60 us and falls at 200 us, and the record ends at 300 us. The switched plates ride up with their nodes during the VDD ramp, and the ties bring them down at a fraction of a nanoampere, so at 60 us they still sit near VCM.\n' >> $$out
 
 # PSRR over 200 fixed-seed samples at tt and at the corner where 20 samples
 # read least. The limits are those of psrr_mismatch and its stretch row.

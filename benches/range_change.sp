@@ -1,13 +1,13 @@
-* range_change: power-up on the 1 MHz range, RANGE up to 250 kHz, then back down
+* range_change: RANGE up from the plates' running level, then back down with the plates at 0 V
 
 .include ../cells/biquad.spice
 .include ../cells/biquad_core.spice
 
-.param t_up=60u t_down=200u t_edge=10n
+.param t_up=5u t_down=60u t_edge=10n
 
-* supply and common mode ramp together
-vdd vdd 0 pwl(0 0 10u {vdd})
-vcm vcmsrc 0 pwl(0 0 10u 1.25)
+* supply, common mode
+vdd vdd 0 {vdd}
+vcm vcmsrc 0 1.25
 rvcm vcmsrc vcm 1k
 
 * RANGE from a logic driver, 10 ns edges through 1 kohm
@@ -32,15 +32,16 @@ cloadn outn 0 2p
 * PD low, trim code 16 (T4 high)
 xdut vdd 0 inp inn outp outn vcm iref range 0 vdd 0 0 0 0 biquad
 
-* Every node starts at 0 V (uic), as at power-up, so the floating bottom
-* plates ride up with their nodes before RANGE rises at 60 us. RANGE falls
-* at 200 us and the record ends 100 us later.
+* The run starts from the operating point on the 1 MHz range, where the
+* switched plates sit at their own level, so RANGE rises at 5 us with the
+* largest charge on them. The 250 kHz range then holds them at 0 V, and
+* RANGE falls at 60 us into the ties' recovery.
 .control
 save range outp outn xdut.xcore.n1p xdut.xcore.n1n xdut.xcore.xbank1.botp xdut.xcore.xbank2.botp
-tran 20n 300u 0 20n uic
+tran 20n 140u
 write range_change.raw v(range) v(xdut.xcore.n1p) v(xdut.xcore.n1n) v(outp) v(outn)
-meas tran bottom1_v find v(xdut.xcore.xbank1.botp) at=59u
-meas tran bottom2_v find v(xdut.xcore.xbank2.botp) at=59u
+meas tran bottom1_v find v(xdut.xcore.xbank1.botp) at=4u
+meas tran bottom2_v find v(xdut.xcore.xbank2.botp) at=4u
 .endc
 
 .end

@@ -8,6 +8,9 @@ xctrl VDD VSS PD RANGE T4 T3 T2 T1 T0 pdb rangeb t4b t3b t2b t1b t0b ctrl
 * bias
 xbias VDD VSS IREF ib1 ib2 ib3 ib4 PD pdb RANGE rangeb T4 T3 T2 T1 T0 t4b t3b t2b t1b t0b bias
 
+* switched-plate level
+xplate VDD VSS PD plate_level plate_gate plate_bias
+
 * integrators
 xgm1 VDD VSS INP INN n1p n1n VCM ib1 CMO1 CMI1 gm_cell     $ input to node 1
 xgm2 VDD VSS n1p n1n OUTP OUTN VCM ib2 CMO2 CMI2 gm_cell   $ node 1 to node 2 (the output)
@@ -15,8 +18,8 @@ xgm3 VDD VSS OUTP OUTN n1n n1p VCM ib3 CMO1 CMI1 gm_cell   $ feedback, outputs c
 xgm4 VDD VSS n1p n1n n1n n1p VCM ib4 CMO1 CMI1 gm_cell     $ damping, outputs crossed
 
 * range banks
-xbank1 n1p n1n RANGE VSS cap_bank wfixed=7.6 lfixed=7.6 wswitched=20.39 lswitched=20.39  $ 0.12 pF fixed, 5 x 0.84 pF switched a side
-xbank2 OUTP OUTN RANGE VSS cap_bank wfixed=2 lfixed=2 wswitched=28.02 lswitched=28.02 $ 9 fF fixed, the least MIM, 5 x 1.59 pF switched a side
+xbank1 n1p n1n RANGE plate_level plate_gate VSS cap_bank wfixed=7.6 lfixed=7.6 wswitched=20.39 lswitched=20.39  $ 0.12 pF fixed, 5 x 0.84 pF switched a side
+xbank2 OUTP OUTN RANGE plate_level plate_gate VSS cap_bank wfixed=2 lfixed=2 wswitched=28.02 lswitched=28.02 $ 9 fF fixed, the least MIM, 5 x 1.59 pF switched a side
 
 * wire loads
 cw_n1p  n1p  VSS 15f $ wire estimate

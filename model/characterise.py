@@ -112,8 +112,10 @@ write supply.raw i(vop) i(von)
 
 BANK_DECK = """
 * banks driven differentially, RANGE low and high
+vdd vdd 0 {vdd}
 vlow rlow 0 0
 vhigh rhigh 0 {vdd}
+xplate vdd 0 0 plate_level plate_gate plate_bias
 %(banks)s
 .control
 save %(saves)s
@@ -171,7 +173,7 @@ def bank_instances():
     """Each bank's instance parameters and each node's wire estimate, from biquad_core."""
     text = (ROOT / "cells" / "biquad_core.spice").read_text()
     banks = {}
-    for match in re.finditer(r"(?im)^(xbank[12])\s+\S+\s+\S+\s+\S+\s+\S+\s+cap_bank\s+([^$\n]*)", text):
+    for match in re.finditer(r"(?im)^(xbank[12])(?:[ \t]+\S+)+?[ \t]+cap_bank\s+([^$\n]*)", text):
         banks[match[1].lower()] = match[2].strip()
     wires = {}
     for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+(\S+)", text):
@@ -252,15 +254,36 @@ def supply_mismatch(folder, header, netlist):
     return fit.rms(couplings), couplings
 
 
+def bank_ports():
+    """The port list of cap_bank, from its cell file."""
+    text = (ROOT / "cells" / "cap_bank.spice").read_text()
+    match = re.search(r"(?im)^\.subckt\s+cap_bank\s+(.*)$", text)
+    if not match:
+        raise SimulationError("cells/cap_bank.spice: no .subckt cap_bank line")
+    return [port for port in match[1].split() if "=" not in port]
+
+
+def bank_connections(node, level, ports):
+    """The nets of one bank instance in the bank deck, port by port."""
+    nets = {"TOPP": f"{node}p", "TOPN": f"{node}n", "RANGE": f"r{level}",
+            "LEVEL": "plate_level", "BIAS": "plate_gate", "VSS": "0"}
+    unknown = [port for port in ports if port.upper() not in nets]
+    if unknown:
+        raise SimulationError(f"cells/cap_bank.spice: the bank deck has no net "
+                              f"for port {unknown[0]}")
+    return " ".join(nets[port.upper()] for port in ports)
+
+
 def characterise_banks(folder, header, netlist):
     banks, wire1, wire2 = bank_instances()
+    ports = bank_ports()
     lines, saves = [], []
     for bank, parameters in sorted(banks.items()):
         for level in ("low", "high"):
             node = f"{bank}_{level}"
             lines += [f"v{node}p {node}p 0 dc 1.25 ac 0.5",
                       f"v{node}n {node}n 0 dc 1.25 ac 0.5 180",
-                      f"x{node} {node}p {node}n r{level} 0 cap_bank {parameters}"]
+                      f"x{node} {bank_connections(node, level, ports)} cap_bank {parameters}"]
             saves += [f"v({node}p)", f"i(v{node}p)"]
     body = BANK_DECK % {"banks": "\n".join(lines), "saves": " ".join(saves)}
     simulate(folder, "banks", body, header, [netlist])

@@ -153,6 +153,15 @@ def test_banks_and_wires_come_from_the_core():
     assert wire1 > 0 and wire2 > 0
 
 
+def test_bank_deck_follows_the_port_list():
+    ports = characterise.bank_ports()
+    assert ports[:3] == ["TOPP", "TOPN", "RANGE"]
+    line = characterise.bank_connections("xbank2_high", "high", ["TOPN", "TOPP", "RANGE", "VSS"])
+    assert line == "xbank2_highn xbank2_highp rhigh 0"
+    with pytest.raises(characterise.SimulationError, match="no net for port T3"):
+        characterise.bank_connections("xbank1_low", "low", ports + ["T3"])
+
+
 def test_model_card_names_every_parameter():
     parameters = {name: 1.0 for name in characterise.MODEL_PARAMETERS}
     card = characterise.model_card(parameters)

@@ -456,3 +456,109 @@ and cycle count with the measurements' own coherence test, which then
 stopped the run. With twelve digits there too, the 1 MHz records read an
 SNDR of 49.5 dB (was 49.0 dB) and an IM3 of -68.7 dBc (was -67.2 dBc). The
 250 kHz step, 78.125 ns, was exact before and its figures did not move.
+
+## Switched plates on the 1 MHz range
+
+With RANGE low each switched bottom plate used to connect only to the drain
+of its off switch. The operating point left it near 1.24 V, which is why a
+change to the 250 kHz range stepped both nodes down by 1.04 V. On silicon the
+switch's off current pulls it towards 0 V, and then the coupled signal takes
+the drain below VSS on every negative swing, so the junction and the channel
+conduct.
+
+Each plate now has a tie (cells/plate_tie.spice, one nfet_01v8 of 0.42/8 um
+between the plate and a shared LEVEL line) and one plate bias cell
+(cells/plate_bias.spice) serves all of them. The tie's gate sits on BIAS, one
+Vgs of an lvt replica above LEVEL. With the plate above LEVEL the tie is
+saturated and sinks at most a fraction of a nanoampere, and with the plate
+below LEVEL it sources a current that grows exponentially. The plate's lowest
+point therefore stays close to LEVEL whatever the swing, and a tone lifts the
+plate's mean rather than its floor. LEVEL itself is the difference between
+the Vgs of a narrow nfet_01v8 sink and that of the lvt replica, both on BIAS,
+so the two temperature drifts largely cancel. Any further switched plate (the
+trim units, for example) takes one more plate_tie on the same two lines.
+
+| Figure (extracted gm_cell, other blocks schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| LEVEL (mV) | 348 | 301 | 335 | 371 | 407 |
+| Plate bias supply, PD low (uA) | 0.73 | 0.41 | 0.40 | 1.21 | 1.15 |
+| Plate bias supply, PD high (pA) | 1.8 | 1.6 | 1.7 | 2.0 | 2.0 |
+| Least plate voltage, first 25 us from 0 V (mV) | -130 | -152 | -141 | -104 | -102 |
+| Last time a plate is below 0 V (us) | 11.4 | 24.2 | 24.2 | 5.0 | 4.3 |
+| Least plate voltage, 60 to 80 us (mV) | 135 | 68 | 73 | 194 | 207 |
+
+These come from `signoff sim signoff/sassafras_biquad.toml plate --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. The plate bench starts the four plates
+at 0 V and runs 400 mV peak differential at 200 kHz (the output's full swing)
+and at 1 MHz (node 1's full swing, since node 1 peaks at the cutoff), and the
+table gives the lower of the two runs. From 0 V the switches still conduct on
+the negative swings for up to 24 us, until the ties have lifted the plates,
+and from then on they stay reverse-biased. The row plate_reverse holds the
+late figure at 50 mV or more.
+
+The cost elsewhere, against the same benches without the ties:
+
+| Figure | Without ties | With ties |
+|---|---|---|
+| q_1m, five corners | 0.7008 to 0.7075 | 0.7006 to 0.7073 |
+| fc_1m, five corners (kHz) | 850.4 to 1091.1 | 849.8 to 1089.5 |
+| noise, five corners (uVrms) | 215.0 to 246.2 | 214.8 to 246.0 |
+| power at tt (uW) | 272 | 273.2 |
+| thd_1m, five corners (dBc) | -63.2 to -67.2 | -63.5 to -68.1 |
+
+(`signoff sim signoff/sassafras_biquad.toml ac noise power thd_1m --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on both trees.) The tie's conductance
+at LEVEL is its saturation current over kT/q, under 20 nS, against the
+0.5 uS that the three cells' output conductance puts on node 1, so neither Q
+nor the noise moves. The ac and noise benches now find the plates at LEVEL
+rather than at 1.24 V, which shifts the switch's junction capacitance, and
+that accounts for the small changes.
+
+The range change now reads, from `signoff sim signoff/sassafras_biquad.toml
+range_change --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| to 250 kHz from the running level, settling (us) | 10.5 | 11.1 | 12.8 | 8.7 | 10.0 |
+| to 250 kHz, step (mV) | 300 | 262 | 290 | 316 | 345 |
+| to 1 MHz from plates at 0 V, settling (us) | 16.4 | 12.3 | 15.0 | 14.9 | 17.7 |
+| to 1 MHz, step (mV) | 26 | 15 | 16 | 36 | 38 |
+
+The change back to 1 MHz now takes longer than before (it read 0.002 us),
+because the ties draw the charge for the plates through the nodes. The common
+mode stays within 40 mV of its final value while they do.
+
+Under PD the plate bias's current source is off and BIAS is pulled to VSS, so
+the ties are off and LEVEL floats. The plates keep their charge for as long
+as the switches' off current allows (about 1 pA at tt and 6 pA at ff, 70 C,
+against 4 to 8 pF, so seconds), and the power-down hold keeps their nodes at
+VCM. A short power-down therefore leaves the plates at their level, while a
+long one leaves them near 0 V, which is the start of the plate bench.
+
+After power-up the plates ride up with their nodes to about 1.24 V, and the
+ties pull them down at their saturation current only, which takes tens of
+milliseconds. A range change in that time still steps the nodes by about
+1 V, and `make range-change` records that case at every corner beside the
+rows.
+
+### What did not work
+
+- The first tie was 0.42/20 um under a regular-Vt replica and carried about
+  2 nA at the level. The thd_1m bench moved by 4.7 dB at tt (-67.2 to
+  -71.9 dBc), since the tie's exponential current on each negative swing adds
+  a third harmonic of the same order as the core's. The current must stay
+  near 0.2 nA for the change to fall under 1 dB, which an lvt replica gives
+  with four wide units.
+- Lengthening the tie to lower its current (two and four units of 0.42/15 um
+  in series) made thd_1m move more, not less (-69.4 and -71.6 dBc against
+  -67.2 dBc), with a fifth harmonic that grew with the number of units. The
+  tie's gate capacitance to BIAS is nonlinear and sits on the plate, so the
+  tie is now short (0.42/8 um, 28 fF of gate).
+- A plain lvt diode for LEVEL gave 0.32 to 0.43 V, highest at ss_cold,
+  where the change back to 1 MHz then took 22.0 us because there was more
+  charge to restore. The sink on BIAS puts the highest level at ff_hot, where
+  the recovery is quickest.
+- The same sink at 0.42/1 um gave a level of only 0.21 to 0.28 V. From 0 V the
+  plates then conducted for up to 44 us, and 60 to 80 us after the start the
+  least plate voltage was 20 mV at ss_cold, since the tie's pull-up falls
+  with the level. At 0.42/4 um the level is 0.30 to 0.41 V.
