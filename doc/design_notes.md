@@ -541,6 +541,13 @@ milliseconds. A range change in that time still steps the nodes by about
 1 V, and `make range-change` records that case at every corner beside the
 rows.
 
+The planted fault tests/faults/plate_tie_swapped.patch wires the positive
+plate tie of each bank with LEVEL and BIAS swapped. With it the plate bench
+reads -162 to -169 mV at tt and -154 to -173 mV at ss_hot 60 to 80 us after
+the start, and plate_reverse is missed (`signoff sim
+signoff/sassafras_biquad.toml plate --corner tt,ss_hot -j 2` in a patched
+copy).
+
 ### What did not work
 
 - The first tie was 0.42/20 um under a regular-Vt replica and carried about
@@ -562,10 +569,3 @@ rows.
   plates then conducted for up to 44 us, and 60 to 80 us after the start the
   least plate voltage was 20 mV at ss_cold, since the tie's pull-up falls
   with the level. At 0.42/4 um the level is 0.30 to 0.41 V.
-
-The planted fault tests/faults/plate_tie_swapped.patch wires the positive
-plate tie of each bank with LEVEL and BIAS swapped. With it the plate bench
-reads -162 to -169 mV at tt and -154 to -173 mV at ss_hot 60 to 80 us after
-the start, and plate_reverse is missed (`signoff sim
-signoff/sassafras_biquad.toml plate --corner tt,ss_hot -j 2` in a patched
-copy).
