@@ -3,8 +3,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// odd transfer of one transconductor, Gm*(v - a3*v^3 - a5*v^5)
-`define TRANSFER(v) (gm * ((v) - a3 * pow((v), 3) - a5 * pow((v), 5)))
+// odd transfer of one transconductor, Gm*(v - a3*v^3 - a5*v^5 - a7*v^7)
+`define TRANSFER(v) (gm * ((v) - a3 * pow((v), 3) - a5 * pow((v), 5) - a7 * pow((v), 7)))
+
+// output charge of one transconductor beyond its small-signal delay, from
+// its transcapacitance Ct(v) = ctrans*(1 + ctrans_b2*v^2 + ctrans_b4*v^4)
+`define TRANSCHARGE(v) (ctrans * (ctrans_b2 * pow((v), 3) / 3 + ctrans_b4 * pow((v), 5) / 5))
+
+// differential charge per side of one cell input beyond its linear cin,
+// from Cin(v) = cin*(1 + cin_b2*v^2 + cin_b4*v^4)
+`define INPUT_CHARGE(v) (cin * (cin_b2 * pow((v), 3) / 3 + cin_b4 * pow((v), 5) / 5) / 2)
 
 module biquad(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE);
     inout VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE;
@@ -15,8 +23,14 @@ module biquad(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE);
     parameter real gm = 11e-6 from (0:inf);
     parameter real a3 = 0.0;
     parameter real a5 = 0.0;
+    parameter real a7 = 0.0;
+    parameter real ctrans = 0.0;
+    parameter real ctrans_b2 = 0.0;
+    parameter real ctrans_b4 = 0.0;
     parameter real go = 0.0 from [0:inf);
     parameter real cin = 0.0 from [0:inf);
+    parameter real cin_b2 = 0.0;
+    parameter real cin_b4 = 0.0;
     parameter real cout = 0.0 from [0:inf);
 
     // output current noise, differential, one transconductor
@@ -57,15 +71,18 @@ module biquad(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE);
         c1 = 3 * cout + 2 * cin + cwire1 + cbank1_low + selected * (cbank1_high - cbank1_low);
         c2 = cout + cin + cwire2 + cbank2_low + selected * (cbank2_high - cbank2_low);
 
-        // node 1: C1*dv1/dt = Gm1*vin - Gm3*v2 - Gm4*v1
+        // node 1: C1*dv1/dt = Gm1*vin - Gm3*v2 - Gm4*v1, each Gm with its
+        // transcapacitance
         i1 = `TRANSFER(in);
         i3 = `TRANSFER(v2);
         i4 = `TRANSFER(v1);
         I(n1n, n1p) <+ (i1 - i3 - i4) / 2;
+        I(n1n, n1p) <+ ddt(`TRANSCHARGE(in) - `TRANSCHARGE(v2) - `TRANSCHARGE(v1)) / 2;
 
         // node 2: C2*dv2/dt = Gm2*v1
         i2 = `TRANSFER(v1);
         I(OUTN, OUTP) <+ i2 / 2;
+        I(OUTN, OUTP) <+ ddt(`TRANSCHARGE(v1)) / 2;
 
         // output conductance, three cells on node 1 and one on node 2
         I(n1p, n1n) <+ 3 * go / 2 * v1;
@@ -78,6 +95,12 @@ module biquad(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE);
         I(OUTN, VSS) <+ c2 * ddt(V(OUTN, VSS));
         I(INP, VSS) <+ cin * ddt(V(INP, VSS));
         I(INN, VSS) <+ cin * ddt(V(INN, VSS));
+
+        // input capacitance against the differential voltage: gm2 and gm4
+        // on node 1, gm3 on node 2, gm1 at the input
+        I(n1p, n1n) <+ ddt(2 * `INPUT_CHARGE(v1));
+        I(OUTP, OUTN) <+ ddt(`INPUT_CHARGE(v2));
+        I(INP, INN) <+ ddt(`INPUT_CHARGE(in));
 
         // common-mode feedback of each node
         I(n1p, VSS) <+ gcm * ((V(n1p, VSS) + V(n1n, VSS)) / 2 - V(VCM, VSS));

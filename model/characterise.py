@@ -32,6 +32,14 @@ RANGE_HZ = {"1m": 1e6, "250k": 250e3}
 # output conductance is read well below the band, where the capacitance is negligible
 CONDUCTANCE_HZ = 10e3
 
+# DC input offsets at which the input capacitance and the transcapacitance
+# are read, across the sweep
+CAPACITANCE_OFFSETS = 17
+
+# the transcapacitance is read at fc/5 of the 1 MHz range, where the THD
+# records put their tone
+TRANSCAPACITANCE_HZ = 200e3
+
 # the two ranges in the order the ac bench writes them
 RANGES = ("1m", "250k")
 
@@ -98,6 +106,9 @@ alter vdd acmag=1
 ac dec 20 1k 10Meg
 write supply.raw i(vop) i(von)
 
+alter vdd acmag=0
+alter vd acmag=1
+%(offsets)s
 .endc
 """
 
@@ -191,15 +202,47 @@ def bank_instances():
     return banks, wires["n1p"], wires["outp"]
 
 
+def offset_voltages():
+    return np.linspace(-SWEEP, SWEEP, CAPACITANCE_OFFSETS)
+
+
+def offset_control():
+    """AC runs at each DC input offset, one raw file each."""
+    lines = []
+    for index, offset in enumerate(offset_voltages()):
+        lines += [f"alter vd dc={offset:.6g}",
+                  "ac dec 10 100k 1Meg",
+                  f"write offset_{index}.raw v(inp) v(inn) i(vip) i(vin) i(vop) i(von)"]
+    return "\n".join(lines)
+
+
+def offset_capacitances(folder):
+    """Differential-mode input capacitance at 1 MHz and transcapacitance at
+    TRANSCAPACITANCE_HZ, one of each a DC input offset."""
+    inputs, transfers = [], []
+    for index in range(CAPACITANCE_OFFSETS):
+        path, data = read(folder, f"offset_{index}.raw")
+        frequency = common.frequency(data, path)
+        sides = [fit.admittance(frequency, common.vector(data, f"i(vi{side})", path),
+                                common.vector(data, f"v(in{side})", path), RANGE_HZ["1m"])[1]
+                 for side in "pn"]
+        inputs.append(sum(sides) / 2)
+        output = common.vector(data, "i(vop)", path) - common.vector(data, "i(von)", path)
+        drive = common.vector(data, "v(inp)", path) - common.vector(data, "v(inn)", path)
+        transfers.append(fit.admittance(frequency, output, drive, TRANSCAPACITANCE_HZ)[1])
+    return inputs, transfers
+
+
 def characterise_cell(folder, header, netlist, vdd):
-    body = CELL_FIXTURE % {"i0": I0} + CELL_CONTROL % {"sweep": SWEEP}
+    body = CELL_FIXTURE % {"i0": I0} + CELL_CONTROL % {"sweep": SWEEP,
+                                                       "offsets": offset_control()}
     simulate(folder, "cell", body, header, [netlist])
     parameters = {}
 
     path, data = read(folder, "transfer.raw")
     voltage = common.vector(data, "v(inp)", path) - common.vector(data, "v(inn)", path)
     current = common.vector(data, "i(vop)", path) - common.vector(data, "i(von)", path)
-    parameters["gm"], parameters["a3"], parameters["a5"] = fit.odd_transfer(
+    parameters["gm"], parameters["a3"], parameters["a5"], parameters["a7"] = fit.odd_transfer(
         np.real(voltage), np.real(current), SWEEP)
 
     path, data = read(folder, "output.raw")
@@ -214,6 +257,12 @@ def characterise_cell(folder, header, netlist, vdd):
     _, cin = fit.admittance(frequency, common.vector(data, "i(vip)", path),
                             common.vector(data, "v(inp)", path), RANGE_HZ["1m"])
     parameters["cin"] = cin
+    inputs, transfers = offset_capacitances(folder)
+    _, parameters["cin_b2"], parameters["cin_b4"] = fit.even_capacitance(
+        offset_voltages(), inputs, SWEEP)
+    (parameters["ctrans"], parameters["ctrans_b2"],
+     parameters["ctrans_b4"]) = fit.even_capacitance(
+        offset_voltages(), transfers, SWEEP, fit.TRANSCAPACITANCE_RESIDUAL)
     forward = ((common.vector(data, "i(vop)", path) - common.vector(data, "i(von)", path))
                / (common.vector(data, "v(inp)", path) - common.vector(data, "v(inn)", path)))
     index = int(np.argmin(np.abs(frequency - RANGE_HZ["1m"])))
@@ -302,7 +351,8 @@ def characterise_banks(folder, header, netlist):
     return values
 
 
-MODEL_PARAMETERS = ("gm", "a3", "a5", "go", "cin", "cout", "noise_white",
+MODEL_PARAMETERS = ("gm", "a3", "a5", "a7", "ctrans", "ctrans_b2", "ctrans_b4", "go", "cin", "cin_b2",
+                    "cin_b4", "cout", "noise_white",
                     "noise_flicker", "noise_exponent", "gdd", "gdd_diff", "vdd0", "cbank1_low",
                     "cbank1_high", "cbank2_low", "cbank2_high", "cwire1", "cwire2")
 

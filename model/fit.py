@@ -17,6 +17,14 @@ NEAR_ZERO = 0.02
 # rms misfit in log of the noise density
 NOISE_RESIDUAL = 0.05
 
+# rms misfit of C(v)/C(0): the input capacitance, and the transcapacitance,
+# whose rise towards the ends of the sweep a quartic follows less closely
+CAPACITANCE_RESIDUAL = 2e-3
+TRANSCAPACITANCE_RESIDUAL = 0.05
+
+# the least number of offsets for a capacitance
+CAPACITANCE_POINTS = 7
+
 TRANSFER_POINTS = 21
 NOISE_POINTS = 10
 
@@ -30,7 +38,8 @@ def _finite(name, *arrays):
 
 
 def odd_transfer(voltage, current, span):
-    """(Gm, a3, a5) of current = Gm*(v - a3*v^3 - a5*v^5) over |v| <= span.
+    """(Gm, a3, a5, a7) of current = Gm*(v - a3*v^3 - a5*v^5 - a7*v^7) over
+    |v| <= span.
 
     The misfit is weighted by 1/|v|, so that the fit follows the large-signal
     transconductance current/v, which sets the distortion of a tone, at small
@@ -54,7 +63,7 @@ def odd_transfer(voltage, current, span):
     i = current[inside]
     weight = 1 / np.abs(v)
 
-    basis = np.column_stack([v ** power for power in range(6)])
+    basis = np.column_stack([v ** power for power in range(8)])
     coefficients, *_ = np.linalg.lstsq(basis * weight[:, None], i * weight, rcond=None)
     gm = coefficients[1] / span
     if gm <= 0:
@@ -63,12 +72,11 @@ def odd_transfer(voltage, current, span):
     # misfit of current/v, as a share of Gm
     residual = np.sqrt(np.mean(((basis @ coefficients - i) * weight / span / gm) ** 2))
     if residual > TRANSFER_RESIDUAL:
-        raise FitError(f"transfer: a fifth-order polynomial misses current/v "
+        raise FitError(f"transfer: a seventh-order polynomial misses current/v "
                        f"by {residual:.2%} of Gm rms")
 
-    a3 = -coefficients[3] / span ** 3 / gm
-    a5 = -coefficients[5] / span ** 5 / gm
-    return float(gm), float(a3), float(a5)
+    a3, a5, a7 = (-coefficients[power] / span ** power / gm for power in (3, 5, 7))
+    return float(gm), float(a3), float(a5), float(a7)
 
 
 def admittance(frequency, current, voltage, at):
@@ -86,6 +94,41 @@ def admittance(frequency, current, voltage, at):
         raise FitError(f"admittance: no drive at {frequency[index]:g} Hz")
     value = current[index] / voltage[index]
     return float(value.real), float(value.imag / (2 * np.pi * frequency[index]))
+
+
+def even_capacitance(voltage, capacitance, span, tolerance=CAPACITANCE_RESIDUAL):
+    """(C(0), b2, b4) of C(v) = C(0)*(1 + b2*v^2 + b4*v^4) over |v| <= span.
+
+    The capacitance is a differential-mode one of a symmetric cell, so it is
+    even in v. It may be negative (a transcapacitance that delays the output),
+    but must keep one sign. The misfit is taken relative to C(v), and the
+    offsets must reach span on both sides.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    _finite("capacitance", voltage, capacitance)
+    if voltage.shape != capacitance.shape:
+        raise FitError("capacitance: offsets and capacitances differ in length")
+    if voltage.min() > -span * 0.999 or voltage.max() < span * 0.999:
+        raise FitError(f"capacitance: the offsets cover {voltage.min():.3g} to "
+                       f"{voltage.max():.3g} V, not +-{span:g} V")
+    inside = np.abs(voltage) <= span * 1.001
+    if np.count_nonzero(inside) < CAPACITANCE_POINTS:
+        raise FitError(f"capacitance: {np.count_nonzero(inside)} offsets inside "
+                       f"+-{span:g} V, at least {CAPACITANCE_POINTS} needed")
+    v = voltage[inside] / span
+    c = capacitance[inside]
+    if not (np.all(c > 0) or np.all(c < 0)):
+        raise FitError("capacitance: reaches zero or changes sign")
+
+    basis = np.column_stack([v ** power for power in (0, 2, 4)])
+    coefficients, *_ = np.linalg.lstsq(basis / c[:, None], np.ones_like(c), rcond=None)
+    residual = np.sqrt(np.mean((basis @ coefficients / c - 1) ** 2))
+    if residual > tolerance:
+        raise FitError(f"capacitance: an even quartic misses C(v) by "
+                       f"{residual:.2%} rms")
+    return (float(coefficients[0]), float(coefficients[1] / coefficients[0] / span ** 2),
+            float(coefficients[2] / coefficients[0] / span ** 4))
 
 
 def white_and_flicker(frequency, density):

@@ -34,7 +34,7 @@ TONE_MV = 100
 NOMINAL_HZ = {"1m": 1e6, "250k": 250e3}
 NOISE_SEED = 20261
 
-WORKERS = 3
+WORKERS = 2
 
 
 def tone_deck(band, per_side_mv):
@@ -254,7 +254,10 @@ def figure_lines(path):
 
 
 PARAMETER_TABLE = (("gm", "Gm", 1e6, "uS"), ("a3", "a3", 1, "1/V^2"), ("a5", "a5", 1, "1/V^4"),
+                   ("a7", "a7", 1, "1/V^6"), ("ctrans", "transcapacitance", 1e15, "fF"),
+                   ("ctrans_b2", "its b2", 1, "1/V^2"), ("ctrans_b4", "its b4", 1, "1/V^4"),
                    ("go", "output conductance", 1e9, "nS"), ("cin", "input capacitance", 1e15, "fF"),
+                   ("cin_b2", "its b2", 1, "1/V^2"), ("cin_b4", "its b4", 1, "1/V^4"),
                    ("cout", "output capacitance", 1e15, "fF"))
 
 

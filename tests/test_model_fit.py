@@ -8,27 +8,29 @@ from model.fit import FitError
 SPAN = 0.4
 
 
-def sweep(gm, a3, a5, step=0.005, even=(0.0, 0.0, 0.0)):
+def sweep(gm, a3, a5, step=0.005, even=(0.0, 0.0, 0.0), a7=0.0):
     voltage = np.arange(-SPAN, SPAN + step / 2, step)
-    current = gm * (voltage - a3 * voltage ** 3 - a5 * voltage ** 5)
+    current = gm * (voltage - a3 * voltage ** 3 - a5 * voltage ** 5 - a7 * voltage ** 7)
     current += even[0] + even[1] * voltage ** 2 + even[2] * voltage ** 4
     return voltage, current
 
 
 @pytest.mark.parametrize("a3", [-0.5, 0.3])
 @pytest.mark.parametrize("a5", [-0.9, 1.2])
-def test_odd_transfer_recovers_both_signs(a3, a5):
-    voltage, current = sweep(12e-6, a3, a5)
-    gm, fitted3, fitted5 = fit.odd_transfer(voltage, current, SPAN)
+@pytest.mark.parametrize("a7", [-8.0, 5.0])
+def test_odd_transfer_recovers_both_signs(a3, a5, a7):
+    voltage, current = sweep(12e-6, a3, a5, a7=a7)
+    gm, fitted3, fitted5, fitted7 = fit.odd_transfer(voltage, current, SPAN)
     assert gm == pytest.approx(12e-6, rel=1e-9)
     assert fitted3 == pytest.approx(a3, rel=1e-6)
     assert fitted5 == pytest.approx(a5, rel=1e-6)
+    assert fitted7 == pytest.approx(a7, rel=1e-6)
 
 
 def test_even_terms_stay_out_of_the_odd_ones():
-    voltage, current = sweep(11e-6, 0.2, -0.4, even=(3e-9, 2e-7, -1e-6))
-    gm, a3, a5 = fit.odd_transfer(voltage, current, SPAN)
-    assert (gm, a3, a5) == pytest.approx((11e-6, 0.2, -0.4), rel=1e-6)
+    voltage, current = sweep(11e-6, 0.2, -0.4, even=(3e-9, 2e-7, -1e-6), a7=3.0)
+    gm, a3, a5, a7 = fit.odd_transfer(voltage, current, SPAN)
+    assert (gm, a3, a5, a7) == pytest.approx((11e-6, 0.2, -0.4, 3.0), rel=1e-6)
 
 
 def test_wider_sweep_is_cut_to_the_span():
@@ -95,6 +97,55 @@ def test_admittance_outside_the_sweep_fails():
 def test_admittance_of_an_empty_sweep_fails():
     with pytest.raises(FitError, match="no points"):
         fit.admittance(np.array([]), np.array([]), np.array([]), 1e6)
+
+
+OFFSETS = np.linspace(-0.4, 0.4, 17)
+
+
+@pytest.mark.parametrize("c0, b2, b4", [(495e-15, -0.45, -1.0), (495e-15, 0.3, -2.0),
+                                        (-25e-15, 75.0, 500.0)])
+def test_even_capacitance_recovers_both_terms(c0, b2, b4):
+    capacitance = c0 * (1 + b2 * OFFSETS ** 2 + b4 * OFFSETS ** 4)
+    found = fit.even_capacitance(OFFSETS, capacitance, 0.4)
+    assert found == pytest.approx((c0, b2, b4), rel=1e-6)
+
+
+def test_even_capacitance_ignores_an_odd_term():
+    # an odd term belongs to the common mode and averages out of the fit
+    even = 495e-15 * (1 - 0.45 * OFFSETS ** 2)
+    c0, b2, b4 = fit.even_capacitance(OFFSETS, even * (1 + 2e-3 * OFFSETS), 0.4)
+    assert c0 == pytest.approx(495e-15, rel=1e-5)
+    assert b2 == pytest.approx(-0.45, abs=1e-3)
+    assert b4 == pytest.approx(0, abs=1e-3)
+
+
+def test_even_capacitance_tolerance_is_the_callers():
+    # a sixth-order rise misses a quartic by about 1 %
+    rising = -25e-15 * (1 + 75 * OFFSETS ** 2 + 2000 * OFFSETS ** 6)
+    with pytest.raises(FitError, match="misses"):
+        fit.even_capacitance(OFFSETS, rising, 0.4)
+    assert fit.even_capacitance(OFFSETS, rising, 0.4, tolerance=0.05)[0] < 0
+
+
+def test_even_capacitance_needs_the_whole_span():
+    with pytest.raises(FitError, match="offsets cover"):
+        fit.even_capacitance(OFFSETS[OFFSETS >= 0], np.full(9, 495e-15), 0.4)
+
+
+def test_even_capacitance_needs_points():
+    with pytest.raises(FitError, match="at least"):
+        fit.even_capacitance([-0.4, 0, 0.4], [450e-15, 495e-15, 450e-15], 0.4)
+
+
+def test_even_capacitance_of_a_step_is_not_fitted():
+    step = np.where(np.abs(OFFSETS) > 0.2, 400e-15, 495e-15)
+    with pytest.raises(FitError, match="misses"):
+        fit.even_capacitance(OFFSETS, step, 0.4)
+
+
+def test_even_capacitance_must_keep_one_sign():
+    with pytest.raises(FitError, match="changes sign"):
+        fit.even_capacitance(OFFSETS, 1e-15 * OFFSETS ** 2 - 0.01e-15, 0.4)
 
 
 def test_noise_white_and_flicker():

@@ -100,7 +100,9 @@ def test_report_thd_prints_the_differences(tmp_path, capsys):
               for amplitude in records.TRANSISTOR_AMPLITUDES_MV]
     (tmp_path / "thd_amplitude.csv").write_text("\n".join(lines) + "\n")
     (tmp_path / "command.log").write_text(
-        "gm = 1.2e-05\na3 = -0.1\na5 = 0.2\ngo = 1.7e-07\ncin = 4.9e-13\ncout = 9e-14\n")
+        "gm = 1.2e-05\na3 = -0.1\na5 = 0.2\na7 = -3\nctrans = -2.5e-14\nctrans_b2 = 75\n"
+        "ctrans_b4 = 500\ngo = 1.7e-07\ncin = 4.9e-13\ncin_b2 = -0.39\ncin_b4 = -1.5\n"
+        "cout = 9e-14\n")
     records.report_thd(tmp_path)
     table = capsys.readouterr().out
     assert "| 100 | -60.0 | -62.0 | +2.0 | -60.0 | -62.0 | +2.0 |" in table
