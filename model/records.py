@@ -267,7 +267,10 @@ def parameter_lines(folder):
     if missing:
         raise MeasError(f"{folder}: no parameter {missing[0]} in command.log")
     cells = [f"{label} {figures[name] * scale:.4g} {unit}" for name, label, scale, unit in PARAMETER_TABLE]
-    return ["", "Model parameters of one gm_cell at this corner: " + ", ".join(cells) + "."]
+    return ["", "Model parameters of one gm_cell at this corner: " + ", ".join(cells) + ". "
+            "The model takes the transcapacitance's rise with the input (b2 and b4) "
+            "but leaves out its value at 0 V, a delay that the cutoff comparison "
+            "was set without."]
 
 
 def report_thd(folder):
@@ -277,9 +280,9 @@ def report_thd(folder):
     found = {(row["range"], int(row["amplitude_mv"]), row["source"]): float(row["thd_db"])
              for row in rows}
     lines = ["", "THD of the differential output at fc/5 (200 kHz and 50 kHz), in dBc. "
-             "The model is characterised on the extracted gm_cell at the same corner; "
-             "the transistor points run the filter with the extracted gm_cell and the "
-             "schematic bias and cap_bank.", "",
+             "The model is characterised on the extracted gm_cell at the same corner. "
+             "The transistor points run the filter with the extracted gm_cell and every "
+             "other block as a schematic.", "",
              "| Amplitude (mV peak, differential) | 1 MHz model | 1 MHz extracted | difference "
              "| 250 kHz model | 250 kHz extracted | difference |",
              "|---|---|---|---|---|---|---|"]

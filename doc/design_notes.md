@@ -569,3 +569,50 @@ copy).
   plates then conducted for up to 44 us, and 60 to 80 us after the start the
   least plate voltage was 20 mV at ss_cold, since the tie's pull-up falls
   with the level. At 0.42/4 um the level is 0.30 to 0.41 V.
+
+## The model's THD on the 1 MHz range
+
+The THD-against-amplitude record read the model 5.5 to 9 dB better than the
+transistors on the 1 MHz range at 100, 200 and 300 mV, and within 3 dB on the
+250 kHz range. Three changes to the model closed it, each run with `signoff
+sim records/model.toml thd_amplitude --corner tt` (model characterised on the
+extracted gm_cell, transistor points on the extracted gm_cell with the other
+blocks as schematics, plate ties in place).
+
+| Model | 1 MHz, model minus extracted (dB) | 250 kHz, model minus extracted (dB) |
+|---|---|---|
+| Linear cin and cout, fifth-order transfer (the record before the ties) | -9.0, -6.8, -5.5 | +3.0, +0.6, -1.4 |
+| Input capacitance against the input voltage | -5.8, -4.1, -3.4 | +3.7, +1.1, -1.1 |
+| Transcapacitance against the input voltage as well | +1.0, +1.2, +0.8 | +5.0, +1.9, -0.5 |
+| Seventh-order transfer as well | +0.1, +0.8, +1.2 | -0.5, +0.6, +0.2 |
+
+The cell bench now runs an AC analysis at 17 DC input offsets across
++-400 mV. At each it reads the differential input capacitance at 1 MHz and
+the imaginary part of the forward transadmittance at 200 kHz, and an even
+quartic C(v) = C(0)*(1 + b2*v^2 + b4*v^4) is fitted to each. The input
+capacitance falls from 494 fF at 0 V to 446 fF at +-400 mV at tt. On its own
+it closed only 3 dB, since node 1 swings only about 0.28 of the input at
+fc/5, and the output node carries only one cell input beside 2 pF of load.
+
+The larger term is the cell's transcapacitance. Its output current lags the
+input by -25 fF worth of charge at 0 V, -123 fF at +-200 mV and -675 fF at
++-400 mV, so the output carries a charge that is nonlinear in the input and a
+third harmonic that grows with frequency. A tone on the cell fixture alone
+(run by hand) gives a third harmonic of -84.7 dBc at 5 kHz and -65.4 dBc at
+200 kHz for 100 mV, nearly in quadrature with the tone. The quartic fit
+misses that curve by 2.7 % rms, which is why the fit takes a looser
+tolerance for it than for the input capacitance. The model adds only the
+rise of the charge with the input. Its value at 0 V is a small-signal delay
+that moves the model's cutoff 1.5 % up at tt when it is included, while the
+cutoff agreement was set without it.
+
+With the transcapacitance in, the 250 kHz range read 5 dB pessimistic at
+100 mV. The fifth-order transfer, fitted to current/v over +-400 mV, puts the
+static third harmonic at 100 mV at -73.9 dBc, while a tone through the
+cell's own DC curve gives -84.9 dBc. A seventh-order term lets the fit stay
+flat to 150 mV and still bend at the ends, and gives -103.9, -60.0 and
+-45.9 dBc at 100, 200 and 300 mV against -84.9, -60.3 and -46.0 dBc from the
+curve. At 100 mV the static term then lies well under the transcapacitance's,
+so the miss there no longer shows. The model's cutoff stays within 0.74 % of
+the transistors at every corner (`signoff sim signoff/sassafras_biquad.toml
+model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`).
