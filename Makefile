@@ -1,6 +1,6 @@
 CONFIG  := signoff/sassafras_biquad.toml
 NAME    := sassafras_biquad
-BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shifter model
+BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shifter plate range_change model
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
