@@ -1,66 +1,66 @@
 * sassafras-biquad: range capacitor bank, one integrating node
+* Written by cells/cap_bank.py; edit the script, not this file.
 
-* Five switched units a side keep each MIM under the 30 um side that the
-* kit's generator allows, even for the 7.9 pF of node 2. The parameters are
-* the plate sizes of one unit.
-.subckt cap_bank TOPP TOPN RANGE VSS T4B T3B T2B T1B T0B wfixed=14.28 lfixed=14.28 wswitched=17.3 lswitched=17.3 wtrim=6.1
+* The parameters are the plate sizes of one unit of each group. Every switched
+* group (the five range units, each trim bit) is drawn on one shared metal3
+* bottom plate, and its estimate below is that plate's area and edge.
+.subckt cap_bank TOPP TOPN RANGE T4B T3B T2B T1B T0B LEVEL BIAS VSS wfixed=14.28 lfixed=14.28 wswitched=17.3 lswitched=17.3 wtrim=6.1
 
 * fixed part
 xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}  $ the node's fixed share, set by the instance
 xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}
 
-* switched part, positive side
-xcsp1 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}  $ a fifth of 3 times the node's 1 MHz capacitance, less the 15 trim units that code 16 connects
+* range units, positive side
+xcsp1 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}  $ a fifth of 3 times the node's 1 MHz capacitance, less the 15 trim units of code 16
 xcsp2 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsp3 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsp4 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsp5 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
+cest_botp botp VSS {12.37e-18*(5*wswitched+3.64)*(1*lswitched+0.28) + 40.99e-18*2*((5*wswitched+3.64)+(1*lswitched+0.28))} $ bottom-plate estimate
+XMSP  botp  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L = 8, about 530 ohm at ss, 0 C, 1.62 V
+xtiep botp LEVEL BIAS VSS plate_tie
 
-* switched part, negative side
+* range units, negative side
 xcsn1 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsn2 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsn3 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsn4 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
 xcsn5 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-
-* bottom-plate parasitics
-* The kit's MIM model has none, so we add metal3 to substrate for five units
-* (12.37 aF/um^2 over the plate with 0.14 um enclosure, 40.99 aF/um fringe).
-cest_botp botp VSS {5*(12.37e-18*(wswitched+0.28)*(lswitched+0.28) + 40.99e-18*2*(wswitched+lswitched+0.56))} $ bottom-plate estimate
-cest_botn botn VSS {5*(12.37e-18*(wswitched+0.28)*(lswitched+0.28) + 40.99e-18*2*(wswitched+lswitched+0.56))} $ bottom-plate estimate
-
-* range switches
-XMSP  botp  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L = 8, about 530 ohm at ss, 0 C, 1.62 V
-XMSN  botn  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMSP
+cest_botn botn VSS {12.37e-18*(5*wswitched+3.64)*(1*lswitched+0.28) + 40.99e-18*2*((5*wswitched+3.64)+(1*lswitched+0.28))} $ bottom-plate estimate
+XMSN  botn  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtien botn LEVEL BIAS VSS plate_tie
 
 * trim units, 250 kHz range
-* Bit k is 2^k units a side on its own bottom plate (trimp<k>, trimn<k>),
-* connected when RANGE is high and T<k> is low, so a higher code leaves less
-* capacitance on the node. Every unit has its own RANGE switch and code
-* switch in series, so that the switch capacitance left on an open bit scales
-* with its weight like the plates.
+* Bit k is 2^k units a side, connected when RANGE is high and T<k> is
+* low, so a higher code leaves less capacitance on the node. Every unit
+* has its own RANGE switch and code switch in series, so that the switch
+* capacitance left on an open bit scales with its weight like the plates.
+* Each switched plate takes a tie to LEVEL, which keeps the switches'
+* junctions reverse-biased while the plate floats.
 
-* bit 0, positive side
+* trim bit 0, positive side
 xctp0_1  TOPP trimp0 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}  $ 1.4 % of the node's 250 kHz capacitance, set by the instance
-cest_trimp0 trimp0 VSS {1*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimp0 trimp0 VSS {12.37e-18*(1*wtrim+0.28)*(1*wtrim+0.28) + 40.99e-18*2*((1*wtrim+0.28)+(1*wtrim+0.28))} $ bottom-plate estimate
 XMRTp0_1  trimp0  RANGE  trimp0s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W/L = 1, about 10 kohm for the pair at ss, 0 C, 1.62 V, a zero above 100 MHz
 XMCTp0_1  trimp0s_1  T0B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiep0 trimp0 LEVEL BIAS VSS plate_tie
 
-* bit 1, positive side
+* trim bit 1, positive side
 xctp1_1  TOPP trimp1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp1_2  TOPP trimp1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp1 trimp1 VSS {2*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimp1 trimp1 VSS {12.37e-18*(2*wtrim+1.12)*(1*wtrim+0.28) + 40.99e-18*2*((2*wtrim+1.12)+(1*wtrim+0.28))} $ bottom-plate estimate
 XMRTp1_1  trimp1  RANGE  trimp1s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp1_1  trimp1s_1  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp1_2  trimp1  RANGE  trimp1s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp1_2  trimp1s_2  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiep1 trimp1 LEVEL BIAS VSS plate_tie
 
-* bit 2, positive side
+* trim bit 2, positive side
 xctp2_1  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp2_2  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp2_3  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp2_4  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp2 trimp2 VSS {4*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimp2 trimp2 VSS {12.37e-18*(2*wtrim+1.12)*(2*wtrim+1.12) + 40.99e-18*2*((2*wtrim+1.12)+(2*wtrim+1.12))} $ bottom-plate estimate
 XMRTp2_1  trimp2  RANGE  trimp2s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp2_1  trimp2s_1  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp2_2  trimp2  RANGE  trimp2s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -69,8 +69,9 @@ XMRTp2_3  trimp2  RANGE  trimp2s_3  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTp2_3  trimp2s_3  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp2_4  trimp2  RANGE  trimp2s_4  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp2_4  trimp2s_4  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiep2 trimp2 LEVEL BIAS VSS plate_tie
 
-* bit 3, positive side
+* trim bit 3, positive side
 xctp3_1  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp3_2  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp3_3  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
@@ -79,7 +80,7 @@ xctp3_5  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp3_6  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp3_7  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp3_8  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp3 trimp3 VSS {8*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimp3 trimp3 VSS {12.37e-18*(4*wtrim+2.8)*(2*wtrim+1.12) + 40.99e-18*2*((4*wtrim+2.8)+(2*wtrim+1.12))} $ bottom-plate estimate
 XMRTp3_1  trimp3  RANGE  trimp3s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp3_1  trimp3s_1  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp3_2  trimp3  RANGE  trimp3s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -96,8 +97,9 @@ XMRTp3_7  trimp3  RANGE  trimp3s_7  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTp3_7  trimp3s_7  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp3_8  trimp3  RANGE  trimp3s_8  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp3_8  trimp3s_8  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiep3 trimp3 LEVEL BIAS VSS plate_tie
 
-* bit 4, positive side
+* trim bit 4, positive side
 xctp4_1  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp4_2  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp4_3  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
@@ -114,7 +116,7 @@ xctp4_13 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp4_14 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp4_15 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctp4_16 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp4 trimp4 VSS {16*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimp4 trimp4 VSS {12.37e-18*(4*wtrim+2.8)*(4*wtrim+2.8) + 40.99e-18*2*((4*wtrim+2.8)+(4*wtrim+2.8))} $ bottom-plate estimate
 XMRTp4_1  trimp4  RANGE  trimp4s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp4_1  trimp4s_1  T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp4_2  trimp4  RANGE  trimp4s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -147,28 +149,31 @@ XMRTp4_15 trimp4  RANGE  trimp4s_15 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTp4_15 trimp4s_15 T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp4_16 trimp4  RANGE  trimp4s_16 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp4_16 trimp4s_16 T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiep4 trimp4 LEVEL BIAS VSS plate_tie
 
-* bit 0, negative side
+* trim bit 0, negative side
 xctn0_1  TOPN trimn0 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn0 trimn0 VSS {1*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimn0 trimn0 VSS {12.37e-18*(1*wtrim+0.28)*(1*wtrim+0.28) + 40.99e-18*2*((1*wtrim+0.28)+(1*wtrim+0.28))} $ bottom-plate estimate
 XMRTn0_1  trimn0  RANGE  trimn0s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn0_1  trimn0s_1  T0B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtien0 trimn0 LEVEL BIAS VSS plate_tie
 
-* bit 1, negative side
+* trim bit 1, negative side
 xctn1_1  TOPN trimn1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn1_2  TOPN trimn1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn1 trimn1 VSS {2*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimn1 trimn1 VSS {12.37e-18*(2*wtrim+1.12)*(1*wtrim+0.28) + 40.99e-18*2*((2*wtrim+1.12)+(1*wtrim+0.28))} $ bottom-plate estimate
 XMRTn1_1  trimn1  RANGE  trimn1s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn1_1  trimn1s_1  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn1_2  trimn1  RANGE  trimn1s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn1_2  trimn1s_2  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtien1 trimn1 LEVEL BIAS VSS plate_tie
 
-* bit 2, negative side
+* trim bit 2, negative side
 xctn2_1  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn2_2  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn2_3  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn2_4  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn2 trimn2 VSS {4*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimn2 trimn2 VSS {12.37e-18*(2*wtrim+1.12)*(2*wtrim+1.12) + 40.99e-18*2*((2*wtrim+1.12)+(2*wtrim+1.12))} $ bottom-plate estimate
 XMRTn2_1  trimn2  RANGE  trimn2s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn2_1  trimn2s_1  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn2_2  trimn2  RANGE  trimn2s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -177,8 +182,9 @@ XMRTn2_3  trimn2  RANGE  trimn2s_3  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTn2_3  trimn2s_3  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn2_4  trimn2  RANGE  trimn2s_4  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn2_4  trimn2s_4  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtien2 trimn2 LEVEL BIAS VSS plate_tie
 
-* bit 3, negative side
+* trim bit 3, negative side
 xctn3_1  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn3_2  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn3_3  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
@@ -187,7 +193,7 @@ xctn3_5  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn3_6  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn3_7  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn3_8  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn3 trimn3 VSS {8*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimn3 trimn3 VSS {12.37e-18*(4*wtrim+2.8)*(2*wtrim+1.12) + 40.99e-18*2*((4*wtrim+2.8)+(2*wtrim+1.12))} $ bottom-plate estimate
 XMRTn3_1  trimn3  RANGE  trimn3s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn3_1  trimn3s_1  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn3_2  trimn3  RANGE  trimn3s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -204,8 +210,9 @@ XMRTn3_7  trimn3  RANGE  trimn3s_7  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTn3_7  trimn3s_7  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn3_8  trimn3  RANGE  trimn3s_8  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn3_8  trimn3s_8  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtien3 trimn3 LEVEL BIAS VSS plate_tie
 
-* bit 4, negative side
+* trim bit 4, negative side
 xctn4_1  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn4_2  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn4_3  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
@@ -222,7 +229,7 @@ xctn4_13 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn4_14 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn4_15 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
 xctn4_16 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn4 trimn4 VSS {16*(12.37e-18*(wtrim+0.28)*(wtrim+0.28) + 40.99e-18*4*(wtrim+0.28))} $ bottom-plate estimate
+cest_trimn4 trimn4 VSS {12.37e-18*(4*wtrim+2.8)*(4*wtrim+2.8) + 40.99e-18*2*((4*wtrim+2.8)+(4*wtrim+2.8))} $ bottom-plate estimate
 XMRTn4_1  trimn4  RANGE  trimn4s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn4_1  trimn4s_1  T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn4_2  trimn4  RANGE  trimn4s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -255,5 +262,6 @@ XMRTn4_15 trimn4  RANGE  trimn4s_15 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTn4_15 trimn4s_15 T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn4_16 trimn4  RANGE  trimn4s_16 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn4_16 trimn4s_16 T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtien4 trimn4 LEVEL BIAS VSS plate_tie
 
 .ends cap_bank

@@ -32,6 +32,14 @@ RANGE_HZ = {"1m": 1e6, "250k": 250e3}
 # output conductance is read well below the band, where the capacitance is negligible
 CONDUCTANCE_HZ = 10e3
 
+# DC input offsets at which the input capacitance and the transcapacitance
+# are read, across the sweep
+CAPACITANCE_OFFSETS = 17
+
+# the transcapacitance is read at fc/5 of the 1 MHz range, where the THD
+# records put their tone
+TRANSCAPACITANCE_HZ = 200e3
+
 # the two ranges in the order the ac bench writes them
 RANGES = ("1m", "250k")
 
@@ -98,6 +106,9 @@ alter vdd acmag=1
 ac dec 20 1k 10Meg
 write supply.raw i(vop) i(von)
 
+alter vdd acmag=0
+alter vd acmag=1
+%(offsets)s
 .endc
 """
 
@@ -110,13 +121,12 @@ write supply.raw i(vop) i(von)
 .endc
 """
 
-# the banks' inverted trim pins T4B .. T0B at code 16, the untrimmed design
-CODE_16 = "0 rhigh rhigh rhigh rhigh"
-
 BANK_DECK = """
 * banks driven differentially, RANGE low and high
+vdd vdd 0 {vdd}
 vlow rlow 0 0
 vhigh rhigh 0 {vdd}
+xplate vdd 0 0 plate_level plate_gate plate_bias
 %(banks)s
 .control
 save %(saves)s
@@ -174,7 +184,7 @@ def bank_instances():
     """Each bank's instance parameters and each node's wire estimate, from biquad_core."""
     text = (ROOT / "cells" / "biquad_core.spice").read_text()
     banks = {}
-    for match in re.finditer(r"(?im)^(xbank[12])\s+(?:\S+\s+){9}cap_bank\s+([^$\n]*)", text):
+    for match in re.finditer(r"(?im)^(xbank[12])(?:[ \t]+\S+)+?[ \t]+cap_bank\s+([^$\n]*)", text):
         banks[match[1].lower()] = match[2].strip()
     wires = {}
     for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+(\S+)", text):
@@ -192,15 +202,47 @@ def bank_instances():
     return banks, wires["n1p"], wires["outp"]
 
 
+def offset_voltages():
+    return np.linspace(-SWEEP, SWEEP, CAPACITANCE_OFFSETS)
+
+
+def offset_control():
+    """AC runs at each DC input offset, one raw file each."""
+    lines = []
+    for index, offset in enumerate(offset_voltages()):
+        lines += [f"alter vd dc={offset:.6g}",
+                  "ac dec 10 100k 1Meg",
+                  f"write offset_{index}.raw v(inp) v(inn) i(vip) i(vin) i(vop) i(von)"]
+    return "\n".join(lines)
+
+
+def offset_capacitances(folder):
+    """Differential-mode input capacitance at 1 MHz and transcapacitance at
+    TRANSCAPACITANCE_HZ, one of each a DC input offset."""
+    inputs, transfers = [], []
+    for index in range(CAPACITANCE_OFFSETS):
+        path, data = read(folder, f"offset_{index}.raw")
+        frequency = common.frequency(data, path)
+        sides = [fit.admittance(frequency, common.vector(data, f"i(vi{side})", path),
+                                common.vector(data, f"v(in{side})", path), RANGE_HZ["1m"])[1]
+                 for side in "pn"]
+        inputs.append(sum(sides) / 2)
+        output = common.vector(data, "i(vop)", path) - common.vector(data, "i(von)", path)
+        drive = common.vector(data, "v(inp)", path) - common.vector(data, "v(inn)", path)
+        transfers.append(fit.admittance(frequency, output, drive, TRANSCAPACITANCE_HZ)[1])
+    return inputs, transfers
+
+
 def characterise_cell(folder, header, netlist, vdd):
-    body = CELL_FIXTURE % {"i0": I0} + CELL_CONTROL % {"sweep": SWEEP}
+    body = CELL_FIXTURE % {"i0": I0} + CELL_CONTROL % {"sweep": SWEEP,
+                                                       "offsets": offset_control()}
     simulate(folder, "cell", body, header, [netlist])
     parameters = {}
 
     path, data = read(folder, "transfer.raw")
     voltage = common.vector(data, "v(inp)", path) - common.vector(data, "v(inn)", path)
     current = common.vector(data, "i(vop)", path) - common.vector(data, "i(von)", path)
-    parameters["gm"], parameters["a3"], parameters["a5"] = fit.odd_transfer(
+    parameters["gm"], parameters["a3"], parameters["a5"], parameters["a7"] = fit.odd_transfer(
         np.real(voltage), np.real(current), SWEEP)
 
     path, data = read(folder, "output.raw")
@@ -215,6 +257,12 @@ def characterise_cell(folder, header, netlist, vdd):
     _, cin = fit.admittance(frequency, common.vector(data, "i(vip)", path),
                             common.vector(data, "v(inp)", path), RANGE_HZ["1m"])
     parameters["cin"] = cin
+    inputs, transfers = offset_capacitances(folder)
+    _, parameters["cin_b2"], parameters["cin_b4"] = fit.even_capacitance(
+        offset_voltages(), inputs, SWEEP)
+    (parameters["ctrans"], parameters["ctrans_b2"],
+     parameters["ctrans_b4"]) = fit.even_capacitance(
+        offset_voltages(), transfers, SWEEP, fit.TRANSCAPACITANCE_RESIDUAL)
     forward = ((common.vector(data, "i(vop)", path) - common.vector(data, "i(von)", path))
                / (common.vector(data, "v(inp)", path) - common.vector(data, "v(inn)", path)))
     index = int(np.argmin(np.abs(frequency - RANGE_HZ["1m"])))
@@ -255,15 +303,38 @@ def supply_mismatch(folder, header, netlist):
     return fit.rms(couplings), couplings
 
 
+def bank_ports():
+    """The port list of cap_bank, from its cell file."""
+    text = (ROOT / "cells" / "cap_bank.spice").read_text()
+    match = re.search(r"(?im)^\.subckt\s+cap_bank\s+(.*)$", text)
+    if not match:
+        raise SimulationError("cells/cap_bank.spice: no .subckt cap_bank line")
+    return [port for port in match[1].split() if "=" not in port]
+
+
+def bank_connections(node, level, ports):
+    """The nets of one bank instance in the bank deck, port by port."""
+    nets = {"TOPP": f"{node}p", "TOPN": f"{node}n", "RANGE": f"r{level}",
+            "LEVEL": "plate_level", "BIAS": "plate_gate", "VSS": "0",
+            # inverted trim pins at code 16, the untrimmed design
+            "T4B": "0", "T3B": "rhigh", "T2B": "rhigh", "T1B": "rhigh", "T0B": "rhigh"}
+    unknown = [port for port in ports if port.upper() not in nets]
+    if unknown:
+        raise SimulationError(f"cells/cap_bank.spice: the bank deck has no net "
+                              f"for port {unknown[0]}")
+    return " ".join(nets[port.upper()] for port in ports)
+
+
 def characterise_banks(folder, header, netlist):
     banks, wire1, wire2 = bank_instances()
+    ports = bank_ports()
     lines, saves = [], []
     for bank, parameters in sorted(banks.items()):
         for level in ("low", "high"):
             node = f"{bank}_{level}"
             lines += [f"v{node}p {node}p 0 dc 1.25 ac 0.5",
                       f"v{node}n {node}n 0 dc 1.25 ac 0.5 180",
-                      f"x{node} {node}p {node}n r{level} 0 {CODE_16} cap_bank {parameters}"]
+                      f"x{node} {bank_connections(node, level, ports)} cap_bank {parameters}"]
             saves += [f"v({node}p)", f"i(v{node}p)"]
     body = BANK_DECK % {"banks": "\n".join(lines), "saves": " ".join(saves)}
     simulate(folder, "banks", body, header, [netlist])
@@ -282,7 +353,8 @@ def characterise_banks(folder, header, netlist):
     return values
 
 
-MODEL_PARAMETERS = ("gm", "a3", "a5", "go", "cin", "cout", "noise_white",
+MODEL_PARAMETERS = ("gm", "a3", "a5", "a7", "ctrans", "ctrans_b2", "ctrans_b4", "go", "cin", "cin_b2",
+                    "cin_b4", "cout", "noise_white",
                     "noise_flicker", "noise_exponent", "gdd", "gdd_diff", "vdd0", "cbank1_low",
                     "cbank1_high", "cbank2_low", "cbank2_high", "cwire1", "cwire2")
 

@@ -34,7 +34,7 @@ TONE_MV = 100
 NOMINAL_HZ = {"1m": 1e6, "250k": 250e3}
 NOISE_SEED = 20261
 
-WORKERS = 3
+WORKERS = 2
 
 
 def tone_deck(band, per_side_mv):
@@ -254,7 +254,10 @@ def figure_lines(path):
 
 
 PARAMETER_TABLE = (("gm", "Gm", 1e6, "uS"), ("a3", "a3", 1, "1/V^2"), ("a5", "a5", 1, "1/V^4"),
+                   ("a7", "a7", 1, "1/V^6"), ("ctrans", "transcapacitance", 1e15, "fF"),
+                   ("ctrans_b2", "its b2", 1, "1/V^2"), ("ctrans_b4", "its b4", 1, "1/V^4"),
                    ("go", "output conductance", 1e9, "nS"), ("cin", "input capacitance", 1e15, "fF"),
+                   ("cin_b2", "its b2", 1, "1/V^2"), ("cin_b4", "its b4", 1, "1/V^4"),
                    ("cout", "output capacitance", 1e15, "fF"))
 
 
@@ -264,7 +267,10 @@ def parameter_lines(folder):
     if missing:
         raise MeasError(f"{folder}: no parameter {missing[0]} in command.log")
     cells = [f"{label} {figures[name] * scale:.4g} {unit}" for name, label, scale, unit in PARAMETER_TABLE]
-    return ["", "Model parameters of one gm_cell at this corner: " + ", ".join(cells) + "."]
+    return ["", "Model parameters of one gm_cell at this corner: " + ", ".join(cells) + ". "
+            "The model takes the transcapacitance's rise with the input (b2 and b4) "
+            "but leaves out its value at 0 V, a delay that the cutoff comparison "
+            "was set without."]
 
 
 def report_thd(folder):
@@ -274,9 +280,9 @@ def report_thd(folder):
     found = {(row["range"], int(row["amplitude_mv"]), row["source"]): float(row["thd_db"])
              for row in rows}
     lines = ["", "THD of the differential output at fc/5 (200 kHz and 50 kHz), in dBc. "
-             "The model is characterised on the extracted gm_cell at the same corner; "
-             "the transistor points run the filter with the extracted gm_cell and the "
-             "schematic bias and cap_bank.", "",
+             "The model is characterised on the extracted gm_cell at the same corner. "
+             "The transistor points run the filter with the extracted gm_cell and every "
+             "other block as a schematic.", "",
              "| Amplitude (mV peak, differential) | 1 MHz model | 1 MHz extracted | difference "
              "| 250 kHz model | 250 kHz extracted | difference |",
              "|---|---|---|---|---|---|---|"]

@@ -892,3 +892,163 @@ specification's 300 uW, which the power row holds at the untrimmed code. The cau
 take at code 16, which the DAC buys back with I0. Merged bottom plates for
 the units of one bit, once the banks are drawn, would give back most of it.
 This is not fixed.
+
+## Switched plates on the 1 MHz range
+
+With RANGE low each switched bottom plate used to connect only to the drain
+of its off switch. The operating point left it near 1.24 V, which is why a
+change to the 250 kHz range stepped both nodes down by 1.04 V. On silicon the
+switch's off current pulls it towards 0 V, and then the coupled signal takes
+the drain below VSS on every negative swing, so the junction and the channel
+conduct.
+
+Each plate now has a tie (cells/plate_tie.spice, one nfet_01v8 of 0.42/8 um
+between the plate and a shared LEVEL line) and one plate bias cell
+(cells/plate_bias.spice) serves all of them. The tie's gate sits on BIAS, one
+Vgs of an lvt replica above LEVEL. With the plate above LEVEL the tie is
+saturated and sinks at most a fraction of a nanoampere, and with the plate
+below LEVEL it sources a current that grows exponentially. The plate's lowest
+point therefore stays close to LEVEL whatever the swing, and a tone lifts the
+plate's mean rather than its floor. LEVEL itself is the difference between
+the Vgs of a narrow nfet_01v8 sink and that of the lvt replica, both on BIAS,
+so the two temperature drifts largely cancel. Any further switched plate (the
+trim units, for example) takes one more plate_tie on the same two lines.
+
+| Figure (extracted gm_cell, other blocks schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| LEVEL (mV) | 348 | 301 | 335 | 371 | 407 |
+| Plate bias supply, PD low (uA) | 0.73 | 0.41 | 0.40 | 1.21 | 1.15 |
+| Plate bias supply, PD high (pA) | 1.8 | 1.6 | 1.7 | 2.0 | 2.0 |
+| Least plate voltage, first 25 us from 0 V (mV) | -130 | -152 | -141 | -104 | -102 |
+| Last time a plate is below 0 V (us) | 11.4 | 24.2 | 24.2 | 5.0 | 4.3 |
+| Least plate voltage, 60 to 80 us (mV) | 135 | 68 | 73 | 194 | 207 |
+
+These come from `signoff sim signoff/sassafras_biquad.toml plate --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. The plate bench starts the four plates
+at 0 V and runs 400 mV peak differential at 200 kHz (the output's full swing)
+and at 1 MHz (node 1's full swing, since node 1 peaks at the cutoff), and the
+table gives the lower of the two runs. From 0 V the switches still conduct on
+the negative swings for up to 24 us, until the ties have lifted the plates,
+and from then on they stay reverse-biased. The row plate_reverse holds the
+late figure at 50 mV or more.
+
+The cost elsewhere, against the same benches without the ties:
+
+| Figure | Without ties | With ties |
+|---|---|---|
+| q_1m, five corners | 0.7008 to 0.7075 | 0.7006 to 0.7073 |
+| fc_1m, five corners (kHz) | 850.4 to 1091.1 | 849.8 to 1089.5 |
+| noise, five corners (uVrms) | 215.0 to 246.2 | 214.8 to 246.0 |
+| power at tt (uW) | 272 | 273.2 |
+| thd_1m, five corners (dBc) | -63.2 to -67.2 | -63.5 to -68.1 |
+
+(`signoff sim signoff/sassafras_biquad.toml ac noise power thd_1m --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on both trees.) The tie's conductance
+at LEVEL is its saturation current over kT/q, under 20 nS, against the
+0.5 uS that the three cells' output conductance puts on node 1, so neither Q
+nor the noise moves. The ac and noise benches now find the plates at LEVEL
+rather than at 1.24 V, which shifts the switch's junction capacitance, and
+that accounts for the small changes.
+
+The range change now reads, from `signoff sim signoff/sassafras_biquad.toml
+range_change --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| to 250 kHz from the running level, settling (us) | 10.5 | 11.1 | 12.8 | 8.7 | 10.0 |
+| to 250 kHz, step (mV) | 300 | 262 | 290 | 316 | 345 |
+| to 1 MHz from plates at 0 V, settling (us) | 16.4 | 12.3 | 15.0 | 14.9 | 17.7 |
+| to 1 MHz, step (mV) | 26 | 15 | 16 | 36 | 38 |
+
+The change back to 1 MHz now takes longer than before (it read 0.002 us),
+because the ties draw the charge for the plates through the nodes. The common
+mode stays within 40 mV of its final value while they do.
+
+Under PD the plate bias's current source is off and BIAS is pulled to VSS, so
+the ties are off and LEVEL floats. The plates keep their charge for as long
+as the switches' off current allows (under 1 pA at tt and 6 pA at ff, 70 C,
+against 4 to 8 pF, so seconds), and the power-down hold keeps their nodes at
+VCM. A short power-down therefore leaves the plates at their level, while a
+long one leaves them near 0 V, which is the start of the plate bench.
+
+After power-up the plates ride up with their nodes to about 1.24 V, and the
+ties pull them down at their saturation current only, which takes tens of
+milliseconds. A range change in that time still steps the nodes by about
+1 V, as before the ties. `make range-change` records that case at every
+corner beside the rows, and it settles in 16.2 to 23.1 us (ss_hot).
+
+The planted fault tests/faults/plate_tie_swapped.patch wires the positive
+plate tie of each bank with LEVEL and BIAS swapped. With it the plate bench
+reads -162 to -169 mV at tt and -154 to -173 mV at ss_hot 60 to 80 us after
+the start, and plate_reverse is missed (`signoff sim
+signoff/sassafras_biquad.toml plate --corner tt,ss_hot -j 2` in a patched
+copy).
+
+### What did not work
+
+- The first tie was 0.42/20 um under a regular-Vt replica and carried about
+  2 nA at the level. The thd_1m bench moved by 4.7 dB at tt (-67.2 to
+  -71.9 dBc), since the tie's exponential current on each negative swing adds
+  a third harmonic of the same order as the core's. The current must stay
+  near 0.2 nA for the change to fall under 1 dB, which an lvt replica gives
+  with four wide units.
+- Lengthening the tie to lower its current (two and four units of 0.42/15 um
+  in series) made thd_1m move more, not less (-69.4 and -71.6 dBc against
+  -67.2 dBc), with a fifth harmonic that grew with the number of units. The
+  tie's gate capacitance to BIAS is nonlinear and sits on the plate, so the
+  tie is now short (0.42/8 um, 28 fF of gate).
+- A plain lvt diode for LEVEL gave 0.32 to 0.43 V, highest at ss_cold,
+  where the change back to 1 MHz then took 22.0 us because there was more
+  charge to restore. The sink on BIAS puts the highest level at ff_hot, where
+  the recovery is quickest.
+- The same sink at 0.42/1 um gave a level of only 0.21 to 0.28 V. From 0 V the
+  plates then conducted for up to 44 us, and 60 to 80 us after the start the
+  least plate voltage was 20 mV at ss_cold, since the tie's pull-up falls
+  with the level. At 0.42/4 um the level is 0.30 to 0.41 V.
+
+## The model's THD on the 1 MHz range
+
+The THD-against-amplitude record read the model 5.5 to 9 dB better than the
+transistors on the 1 MHz range at 100, 200 and 300 mV, and within 3 dB on the
+250 kHz range. Three changes to the model closed it, each run with `signoff
+sim records/model.toml thd_amplitude --corner tt` (model characterised on the
+extracted gm_cell, transistor points on the extracted gm_cell with the other
+blocks as schematics, plate ties in place).
+
+| Model | 1 MHz, model minus extracted (dB) | 250 kHz, model minus extracted (dB) |
+|---|---|---|
+| Linear cin and cout, fifth-order transfer (the record before the ties) | -9.0, -6.8, -5.5 | +3.0, +0.6, -1.4 |
+| Input capacitance against the input voltage | -5.8, -4.1, -3.4 | +3.7, +1.1, -1.1 |
+| Transcapacitance against the input voltage as well | +1.0, +1.2, +0.8 | +5.0, +1.9, -0.5 |
+| Seventh-order transfer as well | +0.1, +0.8, +1.2 | -0.5, +0.6, +0.2 |
+
+The cell bench now runs an AC analysis at 17 DC input offsets across
++-400 mV. At each it reads the differential input capacitance at 1 MHz and
+the imaginary part of the forward transadmittance at 200 kHz, and an even
+quartic C(v) = C(0)*(1 + b2*v^2 + b4*v^4) is fitted to each. The input
+capacitance falls from 494 fF at 0 V to 446 fF at +-400 mV at tt. On its own
+it closed only 3 dB, since node 1 swings only about 0.28 of the input at
+fc/5, and the output node carries only one cell input beside 2 pF of load.
+
+The larger term is the cell's transcapacitance. Its output current lags the
+input by -25 fF worth of charge at 0 V, -123 fF at +-200 mV and -675 fF at
++-400 mV, so the output carries a charge that is nonlinear in the input and a
+third harmonic that grows with frequency. A tone on the cell fixture alone
+(run by hand) gives a third harmonic of -84.7 dBc at 5 kHz and -65.4 dBc at
+200 kHz for 100 mV, nearly in quadrature with the tone. The quartic fit
+misses that curve by 2.7 % rms, which is why the fit takes a looser
+tolerance for it than for the input capacitance. The model adds only the
+rise of the charge with the input. Its value at 0 V is a small-signal delay
+that moves the model's cutoff 1.5 % up at tt when it is included, while the
+cutoff agreement was set without it.
+
+With the transcapacitance in, the 250 kHz range read 5 dB pessimistic at
+100 mV. The fifth-order transfer, fitted to current/v over +-400 mV, puts the
+static third harmonic at 100 mV at -73.9 dBc, while a tone through the
+cell's own DC curve gives -84.9 dBc. A seventh-order term lets the fit stay
+flat to 150 mV and still bend at the ends, and gives -103.9, -60.0 and
+-45.9 dBc at 100, 200 and 300 mV against -84.9, -60.3 and -46.0 dBc from the
+curve. At 100 mV the static term then lies well under the transcapacitance's,
+so the miss there no longer shows. The model's cutoff stays within 0.74 % of
+the transistors at every corner (`signoff sim signoff/sassafras_biquad.toml
+model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`).
