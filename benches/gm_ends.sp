@@ -43,7 +43,7 @@ rinn srcn inn 1k
 vop outp vcmsrc 0
 von outn vcmsrc 0
 
-xdut vdd 0 inp inn outp outn vcm ib cm cm gm_cell
+xdut vdd 0 inp inn outp outn vcm ib cm cm 0 pdb gm_cell
 
 * tight tolerances, since the figure is the derivative of the sweep
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10

@@ -9,7 +9,7 @@ xctrl VDD VSS PD RANGE T4 T3 T2 T1 T0 pdb rangeb t4b t3b t2b t1b t0b ctrl
 xbias VDD VSS IREF ib1 ib2 ib3 ib4 PD pdb RANGE rangeb T4 T3 T2 T1 T0 t4b t3b t2b t1b t0b bias
 
 * switched-plate level
-xplate VDD VSS PD plate_level plate_gate plate_bias
+xplate VDD VSS PD pdb plate_level plate_gate plate_bias
 
 * integrators
 xgm1 VDD VSS INP INN n1p n1n VCM ib1 CMO1 CMI1 PD pdb gm_cell     $ input to node 1
@@ -18,8 +18,8 @@ xgm3 VDD VSS OUTP OUTN n1n n1p VCM ib3 CMO1 CMI1 PD pdb gm_cell   $ feedback, ou
 xgm4 VDD VSS n1p n1n n1n n1p VCM ib4 CMO1 CMI1 PD pdb gm_cell     $ damping, outputs crossed
 
 * range banks
-xbank1 n1p n1n RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank wfixed=6.7 lfixed=6.7 wswitched=17.3 lswitched=17.3 wtrim=6.1  $ 0.12 pF fixed, 5 x 0.61 pF switched and 31 trim units of 78 fF a side
-xbank2 OUTP OUTN RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank wfixed=2 lfixed=2 wswitched=23.8 lswitched=23.8 wtrim=8.4 $ 9 fF fixed, the least MIM, 5 x 1.15 pF switched and 31 trim units of 146 fF a side
+xbank1 n1p n1n RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank wfixed=8.8 lfixed=8.8 wswitched=17.3 lswitched=17.3 wtrim=6.1  $ 0.16 pF fixed, 5 x 0.61 pF range units and 31 trim units of 78 fF a side
+xbank2 OUTP OUTN RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank wfixed=2 lfixed=2 wswitched=23.8 lswitched=23.8 wtrim=8.4 $ 9 fF fixed, the least MIM, 5 x 1.15 pF range units and 31 trim units of 146 fF a side
 
 * wire loads
 cw_n1p  n1p  VSS 15f $ wire estimate

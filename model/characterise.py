@@ -126,7 +126,7 @@ BANK_DECK = """
 vdd vdd 0 {vdd}
 vlow rlow 0 0
 vhigh rhigh 0 {vdd}
-xplate vdd 0 0 plate_level plate_gate plate_bias
+xplate vdd 0 0 vdd plate_level plate_gate plate_bias
 %(banks)s
 .control
 save %(saves)s
