@@ -21,8 +21,8 @@ XMR10 IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 XMR11 IREF  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 11 of 11
 
 * turnaround
-* 8 of 11 units, less the two units' worth that the trim DAC draws from turn
-* at code 16, gives 2.73 uA. The drain sits about 0.25 V lower than the
+* 8 of 11 units, less the 20/12 of a unit that the trim DAC draws from turn
+* at code 16, gives 2.88 uA. The drain sits about 0.25 V lower than the
 * diode's, and channel-length modulation pulls the leg a little higher.
 XMT1  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 1 of 8
 XMT2  turn  IREF  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 2 of 8

@@ -3,7 +3,7 @@
 .subckt ctrl VDD VSS PD RANGE T4 T3 T2 T1 T0 PDB RANGEB T4B T3B T2B T1B T0B
 
 * The pins are static, so the inverters are sized for leakage, not speed:
-* long channels and an hvt PMOS keep the seven of them near 10 nA at ff, 70 C.
+* long channels and an hvt PMOS keep their leakage down at ff, 70 C.
 
 * power-down, for the PMOS hold switches
 XMNPD    PDB    PD    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,8 +8,8 @@ XMF   dacn  IREF  fsrc VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 XSWPL dacn  PD    VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds every DAC gate low while PD is high
 
 * divider diode
-* Each DAC unit mirrors an eleventh of the reference unit, about 41 nA or
-* 1/66 of I0 at tt, so a code step moves the 1 MHz cutoff by about 0.7 %.
+* Each DAC unit mirrors a twelfth of the reference unit, about 38 nA or
+* 1/76 of I0 at code 16, so a code step moves the 1 MHz cutoff by about 0.7 %.
 XMD1  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the turnaround diode's unit, so that a DAC unit matches it
 XMD2  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,17 +21,17 @@ XMD8  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd
 XMD9  dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD10 dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD11 dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD12 dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed units
-* Code 16 draws 15 switched and 7 fixed units, 22/11 of a reference unit, which
-* the two extra turnaround units supply.
+* Code 16 draws 15 switched and 5 fixed units, 20/12 of a reference unit, from
+* the two extra turnaround units. The 1 MHz range needs more span above code 16
+* than below it, so code 16 sits a third of a unit above the design's 2.73 uA.
 XMUF1  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a DAC unit
 XMUF2  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUF3  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUF4  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUF5  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUF6  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUF7  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switched units, 2^k on bit k
 * A bit draws its current out of TURN when its gates sit on dacn and is off

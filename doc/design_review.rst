@@ -5,7 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked cases by hand from the kit's model
 files and simulated nothing. A second round read the plans for the drawn core
 and the model together with the landed netlists and benches, and a third
-simulated the first landed filter beside its own benches.
+simulated the first landed filter beside its own benches. A fourth read the
+drawn core, the model and their records (cases 22 to 25), and a fifth worked
+the plan for power-down, the trim and the plate level by hand from the landed
+netlists and records (cases 26 to 29).
 Every case below held for the plan as it then stood. The last column names
 the bench, row or test that now covers it, or the open item that will.
 
@@ -196,3 +199,89 @@ the bench, row or test that now covers it, or the open item that will.
      - The sideband bench and the project row ``sideband`` (-66 dBc at most,
        every corner), met on the schematic and still open on the extracted
        core at the slow corners (signoff/pending).
+   * - 22
+     - The drawn core was not mirror-symmetric: in its metal3 columns OUTN
+       ran beside the beta diode gate ``cord`` and OUTP did not, INN beside
+       IB and INP beside ``vbn``, and ``gcsp`` and ``gcsn`` sat 16 um apart.
+       With no mismatch the plain PSRR row read 63.9 to 66.9 dB on the
+       extraction, and the PSRR under mismatch at tt fell from about 66 dB
+       to 60.6 dB.
+     - risk to the application
+     - gm_cell redrawn from one half of each row and its mirror image, every
+       pair member with its partner's neighbours and track depth; the
+       common-centroid quads cross once each on neighbouring tracks.
+     - ``psrr`` on the extraction at every corner (aimed at 80 dB or more)
+       and ``psrr_mismatch``; the before and after figures are in the
+       design notes.
+   * - 23
+     - On the 1 MHz range each switched bottom plate connected only to an
+       off switch. On silicon its leakage pulls the plate to 0 V, where the
+       signal drives the switch's drain below ground on every negative
+       swing, and a change to 250 kHz stepped both nodes by 1.04 V.
+     - risk to linearity and the range change
+     - Every switched plate, the trim units' too, is tied to a plate level
+       of about 0.35 V by an nfet that conducts only when the plate falls
+       below it (``plate_tie``, ``plate_bias``).
+     - The plate bench and the project row ``plate_reverse``; the project
+       rows ``range_up`` and ``range_down`` at every corner.
+   * - 24
+     - The model held a linear node capacitance, yet about 0.49 pF a side
+       of node 1 is the cells' gate capacitance, and it read the 1 MHz
+       range's THD 5.5 to 9 dB better than the transistors.
+     - risk to the model records
+     - The model's input capacitance and the cell's transcapacitance follow
+       the input voltage, fitted from the cell bench at 17 offsets, with a
+       seventh-order transfer.
+     - The THD-against-amplitude record (``make thd-amplitude``), which
+       prints the model's difference from the extracted core at 100, 200
+       and 300 mV on both ranges; ``model_fc``.
+   * - 25
+     - The Gm-error row ran at a bench current, while the filter's I0
+       comes from the bias block and moves with the trim.
+     - risk to gm_error
+     - The Gm error and the saturation margin are also judged on the bias
+       block's own current at the trim's end codes.
+     - Project rows ``trim_gm_error`` (codes 0 and 31) and
+       ``trim_top_saturation`` (code 31) at every corner.
+   * - 26
+     - Neither I0 nor the banks alone can trim both ranges: lifting the
+       slow corner to 1 MHz needs 1.38 times I0, the 250 kHz range 1.61
+       times, more than the saturation margin allows, and node 2 of the
+       1 MHz range holds only 9 fF of MIM.
+     - blocks the trim
+     - A current DAC on the bias turnaround trims the 1 MHz range by I0
+       over -24 to +22 %, and binary bank units of 1.4 % trim the 250 kHz
+       range, which keeps I0 at its code-16 value.
+     - The trim bench (``trim_fc``, ``trim_search``, ``trim_saturation``,
+       ``trim_thd``, ``trim_power``) at every corner, and the trim fault.
+   * - 27
+     - A code found at 27 C and 1.8 V cannot follow temperature and supply,
+       so a search at each corner's own conditions would claim an accuracy
+       that the chip will not see.
+     - risk to the trim's claim
+     - The search runs at 27 C and 1.8 V for each corner's process and
+       capacitor corner, and the code is then held at the corner's own
+       temperature and supply.
+     - Project row ``trim_held`` (within 12 %) beside ``trim_fc``.
+   * - 28
+     - Gate pulls alone leave current paths under power-down: pulling the
+       IREF diode's gate passes the sink's 5 uA from VDD, and a shifter's
+       follower, whose gate stays on the live input, opens about 3 uA.
+     - blocks power-down
+     - A header in each gm_cell and a series switch between the IREF pin
+       and its diode cut the currents; pulls only set the gates that would
+       float.
+     - Project row ``pd_current`` (from a transient, inputs at VCM, the
+       IREF sink on) and the reference-switch fault.
+   * - 29
+     - Wake-up and the range change depend on the charge left on the
+       banks: nodes parked at VSS must slew 1.25 V through the CMFB, and
+       plates refilled through the ties after a long power-down disturb the
+       common mode for tens of microseconds.
+     - risk to wake-up
+     - PMOS switches hold every integrator node at VCM under power-down,
+       and a keeper at a twentieth of the plate bias's current holds the
+       plates just above their level.
+     - Project rows ``wakeup`` (both ranges, every corner) and
+       ``range_down``, whose change back to 1 MHz starts from plates at
+       0 V.

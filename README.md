@@ -103,6 +103,8 @@ it by less than 6 mV.
 | VCM | input | common-mode reference, 1.25 V |
 | IREF | input | 5 uA reference, sunk out of the pin |
 | RANGE | input | static; high selects 250 kHz, low 1 MHz |
+| PD | input | static logic level from the chip's logic on the same VDD; high switches the filter off |
+| T4 .. T0 | input | static trim code of the selected range, T4 the MSB; a higher code gives a higher cutoff, and code 16 (T4 high, the rest low) is the untrimmed design |
 
 ## Status
 

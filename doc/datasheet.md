@@ -25,6 +25,8 @@ the cutoff is specified for that load.
 | VCM | input | common-mode reference, 1.25 V, through 1 kohm |
 | IREF | input | 5 uA reference current, sunk out of the pin by the chip's reference |
 | RANGE | input | static: high selects 250 kHz, low 1 MHz |
+| PD | input | static logic level from the chip's logic on the same VDD; high switches the filter off |
+| T4 .. T0 | input | static trim code of the selected range, T4 the MSB; a higher code gives a higher cutoff, and code 16 (T4 high, the rest low) is the untrimmed design |
 
 ## Operating conditions
 
