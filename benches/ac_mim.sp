@@ -46,7 +46,10 @@ let shrink = 0.15
 * known steps for the node capacitance
 let step = 100e-15
 
+* every MIM of a bank: fixed, range units and trim units
 set plates = ( xcfp xcfn xcsp1 xcsp2 xcsp3 xcsp4 xcsp5 xcsn1 xcsn2 xcsn3 xcsn4 xcsn5 )
+set trims = ( xctp0_1 xctp1_1 xctp1_2 xctp2_1 xctp2_2 xctp2_3 xctp2_4 xctp3_1 xctp3_2 xctp3_3 xctp3_4 xctp3_5 xctp3_6 xctp3_7 xctp3_8 xctp4_1 xctp4_2 xctp4_3 xctp4_4 xctp4_5 xctp4_6 xctp4_7 xctp4_8 xctp4_9 xctp4_10 xctp4_11 xctp4_12 xctp4_13 xctp4_14 xctp4_15 xctp4_16 xctn0_1 xctn1_1 xctn1_2 xctn2_1 xctn2_2 xctn2_3 xctn2_4 xctn3_1 xctn3_2 xctn3_3 xctn3_4 xctn3_5 xctn3_6 xctn3_7 xctn3_8 xctn4_1 xctn4_2 xctn4_3 xctn4_4 xctn4_5 xctn4_6 xctn4_7 xctn4_8 xctn4_9 xctn4_10 xctn4_11 xctn4_12 xctn4_13 xctn4_14 xctn4_15 xctn4_16 )
+set plates = ( $plates $trims )
 
 foreach range 1m 250k
   if $range eq 250k
@@ -120,7 +123,7 @@ foreach node 1 2
   set device = "c.xdut.xcore.xbank{$node}.xcfp.c1[capacitance]"
   let fixed_ff = @$device * 1e15
   let switched_ff = 0
-  foreach plate xcsp1 xcsp2 xcsp3 xcsp4 xcsp5
+  foreach plate xcsp1 xcsp2 xcsp3 xcsp4 xcsp5 xctp0_1 xctp1_1 xctp1_2 xctp2_1 xctp2_2 xctp2_3 xctp2_4 xctp3_1 xctp3_2 xctp3_3 xctp3_4 xctp3_5 xctp3_6 xctp3_7 xctp3_8
     set device = "c.xdut.xcore.xbank{$node}.{$plate}.c1[capacitance]"
     let switched_ff = switched_ff + @$device * 1e15
   end
