@@ -6,7 +6,7 @@ vcm vcmsrc 0 1.25
 rvcm vcmsrc vcm 1k
 
 * I0 from the bench: an nfet_01v8 mirror sinks it out of IB
-iref vdd ibd 2.73u
+iref vdd ibd 2.93u
 xmrd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmro ib ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vcm vcmsrc 0 1.25
 
 * local bias as the transconductor makes it from I0
-iref vdd ibd 2.73u
+iref vdd ibd 2.93u
 xmrd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmro vbp ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -25,8 +25,7 @@ XMD12 dacn  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd
 
 * fixed units
 * Code 16 draws 15 switched and 5 fixed units, 20/12 of a reference unit, from
-* the two extra turnaround units. The 1 MHz range needs more span above code 16
-* than below it, so code 16 sits a third of a unit above the design's 2.73 uA.
+* the two extra turnaround units, which leaves 2.93 uA of I0 at tt.
 XMUF1  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a DAC unit
 XMUF2  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUF3  TURN  dacn  VSS  VSS sky130_fd_pr__nfet_01v8    w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

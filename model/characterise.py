@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "biquad.osdi"
 
 # the specified tail current of one gm_cell
-I0 = 2.73e-6
+I0 = 2.93e-6
 
 # the correction pair leaves square law near 0.30 V, so the fit spans more
 SWEEP = 0.4

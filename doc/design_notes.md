@@ -368,6 +368,15 @@ A fix probably needs more Vsd for the output sources, which means a lower
 output common mode than the 1.25 V VCM, or sources whose output conductance
 does not follow the supply.
 
+Attempt 14 was the mirror-symmetric redraw of gm_cell with its power-down
+header (the note on the symmetric drawing below). It reads -63.9 dBc at
+ss_hot and -65.1 dBc at ss_cold on the extracted core, so the drawing was
+not the cause either. What is left is headroom. The output sources keep only
+VDD - VCM = 0.37 V at 1.62 V, and no lower VCM closes the NMOS stack at ss,
+0 C, where the squaring sources already sit near 0.15 V at VCM = 1.25 V
+(design review, the headroom case at ss, 0 C, 1.62 V). The row is kept as
+out of reach with these fourteen records and stays printed as unmet.
+
 ## Checks that the drawn core upset
 
 Three checks failed on the first full run with gm_cell extracted, none of
@@ -869,9 +878,10 @@ Setting the 20 new bottom-plate estimates of the present design to zero
 gives 980.7 kHz, so the fringe of the small plates (about 1.6 fF a unit on
 node 1, 2.4 fF on node 2) is the cause. The first DAC had steps of 1/90 of
 I0 and reached 1.164 times I0 at code 31, which gave 982 kHz at code 31 for
-the slow process with high capacitors at 27 C, short of 1 MHz. The DAC now
-steps by 1/66 of I0 (seven fixed units and two extra turnaround units), so
-the slow corner reaches 1 MHz at code 30. The extra plates also raised Q of
+the slow process with high capacitors at 27 C, short of 1 MHz. The DAC then
+stepped by 1/66 of I0 (seven fixed units and two extra turnaround units), so
+the slow corner reached 1 MHz at code 30 (see the note on the Gm error at
+code 0 for its present steps). The extra plates also raised Q of
 the 1 MHz range to 0.711, and node 1's fixed MIM went from 7.6 to 6.7 um,
 which brings it back to 0.705 at tt. The top of the span costs saturation margin: 29 mV is left
 at code 31 and ss_hot, against 74 mV at code 16.
@@ -884,14 +894,20 @@ aside devices under xctrl, and those named XSW (the trim DAC's switches).
 
 ## Power at the typical part's trimmed code
 
-A typical part trims the 1 MHz range to code 23, where I0 is 10.6 % above
-code 16. The trim bench runs the power bench's transient at that code and
-reads 301.3 uW at tt (`signoff sim signoff/sassafras_biquad.toml trim
---corner tt`, extracted core), against 274.9 uW at code 16 and the
-specification's 300 uW, which the power row holds at the untrimmed code. The cause is the 2.4 % of 1 MHz cutoff that the trim plates
-take at code 16, which the DAC buys back with I0. Merged bottom plates for
-the units of one bit, once the banks are drawn, would give back most of it.
-This is not fixed.
+The power row holds the untrimmed code. A typical part trims the 1 MHz range
+above it, and the trim bench runs the power bench's transient at the code
+that it picks. The first trim read 301.3 uW at tt at code 23. With every
+trim bit on one shared bottom plate it read 298.9 uW at code 22, and with the
+DAC re-centred for the Gm error at code 0 it reads 300.4 uW at code 19
+(`signoff sim signoff/sassafras_biquad.toml trim --corner tt`, extracted
+core), 0.1 % over the specification's 300 uW. The project row trim_power
+holds the limit there and stays open in signoff/pending.
+
+The power that reaches 1 MHz at tt follows the node capacitance, since Gm
+must follow C and I0 goes as Gm squared. Before the modes the untrimmed
+filter read 979 kHz at 272 uW. The trim plates, the plate ties, the hold
+switches and the switch junctions added capacitance at both nodes, and the
+DAC reference and the plate bias add about 2.5 uA of their own.
 
 ## Switched plates on the 1 MHz range
 
@@ -1052,3 +1068,71 @@ curve. At 100 mV the static term then lies well under the transcapacitance's,
 so the miss there no longer shows. The model's cutoff stays within 0.74 % of
 the transistors at every corner (`signoff sim signoff/sassafras_biquad.toml
 model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`).
+
+## Wake-up refilled the plates through the integrator nodes
+
+With the plate ties, power-down and the trim together in one netlist, the
+wakeup bench read 37.3 us at tt on the 1 MHz range against the row's 25 us.
+Under PD the plate bias was cut, so the operating point with PD high (the
+state that a long power-down leaves) put every switched plate at 0 V. After
+PD fell the ties pulled the plates back to about 0.35 V over tens of
+microseconds. The output common mode rose by 40 mV, and while a plate sat
+below LEVEL its tie conducted and loaded the node through the plate's MIM,
+which held the in-band gain 0.3 dB low for as long.
+
+A first fix kept a trickle of about 35 nA through the same plate bias under
+PD. LEVEL then fell to 0.24 V, since the level is the difference of two
+gate voltages that move apart with the current, and the plates still rose by
+0.1 V after wake-up. The gain settled in 14.9 us at tt but took 24.8 us at
+ff_hot.
+
+The plate bias now has a keeper, a copy of its supply and its sink at a
+twentieth of the current (twenty long units in series each), which stays on
+under PD while a switch opens the full-current sink. The keeper runs the
+sink at the same current density, and the replica at a twentieth of its
+density, so LEVEL sits about 0.1 V above its running value under PD (456 mV
+against 348 mV at tt, plate bench). Every plate is then above LEVEL at
+wake-up, where a tie only sinks its fraction of a nA, so the plates neither
+load the nodes nor disturb the common mode. The wakeup bench reads 5.3 us at
+worst (ss_hot) and the keeper adds about 35 nA at tt to the off current
+(`signoff sim signoff/sassafras_biquad.toml wakeup powerdown plate --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core). The sat bench sets the
+two series stacks and the switch aside, because their lower units sit in
+triode by design.
+
+## Gm error at code 0 missed 5 % at ff, 0 C
+
+The first full run with the cells merged read trim_gm_error at 5.02 % at
+ff_cold, on the bias block's I0 at code 0 (2.12 uA). The trim DAC spanned
+-24 % to +22 % of I0 about code 16, although the fast process trimmed to
+code 16 itself and the slow one to code 29.
+
+The DAC now steps by a twelfth of a reference unit (a 12-unit divider diode,
+about 38 nA) and has five fixed units in place of seven, so code 16 sits at
+6.33 reference units of current, 5.6 % higher than before, and code 0 at
+5.0. Code 0 gives 2.36 uA at ff_cold and the worst Gm error of the end
+codes is now 3.76 % (ff_cold), against a 5 % limit. Code 31 gives 3.55 uA at
+ff_cold and the saturation margin at code 31 reads 21.5 mV at ss_hot, down
+from 29 mV (`signoff sim signoff/sassafras_biquad.toml gm_ends sat_top
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`). Power at code 16 went from
+276 to 290 uW at tt, and the untrimmed 1 MHz range now reads 984 kHz at tt
+against 960 kHz before.
+
+## The inverters of ctrl leaked 64 nA at ff, 70 C
+
+With PD and T4 high, the off current at ff_hot read 139 nA, of which about
+64 nA was the seven inverters of ctrl, drawn at the kit's least length. The
+inverters now have l = 1 um and an hvt PMOS, since the pins are static and
+the inverters drive only gates.
+
+## Trim plates on one bottom plate a bit
+
+The first trim schematic estimated every trim unit's bottom plate on its
+own, 31 small plates a side whose fringe took 2.4 % off the 1 MHz cutoff.
+The bank is now written by cells/cap_bank.py, and its estimates assume the
+layout that the drawn banks must have: the units of each trim bit, and the
+five range units of each side, share one metal3 bottom plate under their
+capm tops, in an array with the kit's capm spacing. The estimate is then
+that plate's area and outer edge. On the 1 MHz range at tt the cutoff rose
+from 956.0 to 959.6 kHz at code 16, and every switched plate, the trim
+plates too, now has its tie.

@@ -6,27 +6,27 @@ The benches of the filter run with every trim pin low (code 0) and every trim pi
 
 ## Benches at codes 0 and 31
 
-Command: `signoff sim build/records/trim_ends/trim_ends.toml ac_code0 ac_code31 thd_1m_code0 thd_1m_code31 thd_250k_code0 thd_250k_code31 cmfb_code0 cmfb_code31 sat_code0 sat_code31 noise_code0 noise_code31 power_code0 power_code31 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_ends/run` (exit 0)
+Command: `signoff sim build/records/trim_ends/trim_ends.toml ac_code0 ac_code31 thd_1m_code0 thd_1m_code31 thd_250k_code0 thd_250k_code31 cmfb_code0 cmfb_code31 sat_code0 sat_code31 noise_code0 noise_code31 power_code0 power_code31 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/records/trim_ends/run` (exit 0)
 
-    Not a sign-off. Schematic of ctrl, bias, cap_bank; runs in build/records/trim_ends/run/spec
+    Not a sign-off. Schematic of ctrl, bias, plate_bias, cap_bank; runs in build/records/trim_ends/run/spec
 
 No row judges these figures.
 
 ## Gm error and saturation margin on the end-code rows
 
-Command: `signoff sim signoff/sassafras_biquad.toml gm_ends sat_top --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_ends/gm` (exit 0)
+Command: `signoff sim signoff/sassafras_biquad.toml gm_ends sat_top --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/records/trim_ends/gm` (exit 0)
 
-    gm_ends tt: i0_code0_ua=2.1246, i0_code31_ua=3.3964, gm_error_pct=0.33093..1.7218, gm0_us=10.548..13.307
-    gm_ends ss_cold: i0_code0_ua=2.0961, i0_code31_ua=3.3269, gm_error_pct=0.18875..3.7029, gm0_us=10.462..13.204
-    gm_ends ss_hot: i0_code0_ua=2.1052, i0_code31_ua=3.3477, gm_error_pct=1.2212..3.1785, gm0_us=9.3519..11.663
-    gm_ends ff_cold: i0_code0_ua=2.1514, i0_code31_ua=3.4516, gm_error_pct=1.4431..4.9712, gm0_us=11.662..14.799
-    gm_ends ff_hot: i0_code0_ua=2.1579, i0_code31_ua=3.462, gm_error_pct=0.78876..3.2149, gm0_us=10.365..12.967
-    Not a sign-off. Schematic of ctrl, bias, cap_bank; runs in build/records/trim_ends/gm/spec
+    gm_ends tt: i0_code0_ua=2.3268, i0_code31_ua=3.4946, gm_error_pct=0.32931..1.459, gm0_us=11.063..13.495
+    gm_ends ss_cold: i0_code0_ua=2.2896, i0_code31_ua=3.419, gm_error_pct=0.11502..2.4724, gm0_us=10.973..13.397
+    gm_ends ss_hot: i0_code0_ua=2.3023, i0_code31_ua=3.443, gm_error_pct=1.2098..3.2719, gm0_us=9.7882..11.82
+    gm_ends ff_cold: i0_code0_ua=2.3582, i0_code31_ua=3.5521, gm_error_pct=1.3907..3.7595, gm0_us=12.25..15.019
+    gm_ends ff_hot: i0_code0_ua=2.3655, i0_code31_ua=3.563, gm_error_pct=0.715..3.1269, gm0_us=10.866..13.149
+    Not a sign-off. Schematic of ctrl, bias, plate_bias, cap_bank; runs in build/records/trim_ends/gm/spec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transconductor (Gm max - Gm min)/Gm(0) over +-150 mV differential, each output and their difference, on the bias block's I0 at trim codes 0 and 31 | at most 5 | 4.9712 | % | ff_cold | 0.18875 | 4.9712 | met on the schematic |
-| least Vds - Vdsat at 0 and +-150 mV differential DC on the 1 MHz range at trim code 31, the highest I0 | at least 0 | 29.02 | mV | ss_hot | 29.02 | 175.38 | met on the schematic |
+| transconductor (Gm max - Gm min)/Gm(0) over +-150 mV differential, each output and their difference, on the bias block's I0 at trim codes 0 and 31 | at most 5 | 3.7595 | % | ff_cold | 0.11502 | 3.7595 | met on the schematic |
+| least Vds - Vdsat at 0 and +-150 mV differential DC on the 1 MHz range at trim code 31, the highest I0 | at least 0 | 21.46 | mV | ss_hot | 21.46 | 107.03 | met on the schematic |
 
 ## Figures
 
@@ -34,25 +34,25 @@ The worst of each bench over its ranges and operating points (least for the phas
 
 | Figure | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff, 1 MHz range (kHz) | 0 | 835.8 | 820.2 | 733.3 | 927.1 | 826.3 |
-| cutoff, 1 MHz range (kHz) | 31 | 1052 | 1029 | 906.5 | 1174 | 1030 |
-| Q, 1 MHz range | 0 | 0.7031 | 0.702 | 0.6974 | 0.7018 | 0.6992 |
-| Q, 1 MHz range | 31 | 0.7057 | 0.7014 | 0.6962 | 0.7054 | 0.7032 |
-| cutoff, 250 kHz range (kHz) | 0 | 203.9 | 181.4 | 160.5 | 251.8 | 222 |
-| cutoff, 250 kHz range (kHz) | 31 | 307.7 | 278.8 | 246.5 | 372.3 | 328.2 |
-| Q, 250 kHz range | 0 | 0.6996 | 0.6937 | 0.6904 | 0.7002 | 0.6995 |
-| Q, 250 kHz range | 31 | 0.7029 | 0.6964 | 0.6929 | 0.7043 | 0.7033 |
-| THD, 1 MHz range (dBc) | 0 | -61.47 | -58.74 | -62.38 | -57.48 | -63.39 |
-| THD, 1 MHz range (dBc) | 31 | -70.09 | -71.28 | -68.12 | -66.09 | -71.21 |
-| THD, 250 kHz range (dBc) | 0 | -78.28 | -72.69 | -64.84 | -66.1 | -67.74 |
-| THD, 250 kHz range (dBc) | 31 | -80.75 | -75.25 | -66.14 | -68.82 | -70.56 |
-| least CMFB phase margin, both ranges (deg) | 0 | 76 | 78.96 | 78.42 | 74.16 | 73.31 |
-| least CMFB phase margin, both ranges (deg) | 31 | 76.54 | 79.85 | 79.67 | 74.43 | 73.81 |
-| least Vds - Vdsat, 1 MHz range (mV) | 0 | 154.9 | 140.6 | 127.1 | 178.2 | 161.5 |
-| least Vds - Vdsat, 1 MHz range (mV) | 31 | 65.48 | 67.38 | 29.02 | 95.44 | 62.27 |
-| output noise, 1 MHz range (uVrms) | 0 | 222.3 | 211.4 | 239.7 | 209.8 | 238.6 |
-| output noise, 1 MHz range (uVrms) | 31 | 229.2 | 217.9 | 246.7 | 215.4 | 245.1 |
-| power, 1 MHz range (uW) | 0 | 214.6 | 186 | 189.7 | 241.4 | 244.6 |
-| power, 1 MHz range (uW) | 31 | 331.6 | 284.2 | 290.8 | 373.9 | 378.6 |
-| largest Gm error, bias block's I0 (%) | 0 | 1.722 | 3.703 | 3.179 | 4.971 | 3.215 |
-| largest Gm error, bias block's I0 (%) | 31 | 0.7792 | 2.25 | 2.694 | 1.609 | 1.743 |
+| cutoff, 1 MHz range (kHz) | 0 | 879 | 865.2 | 770.3 | 973.4 | 862.6 |
+| cutoff, 1 MHz range (kHz) | 31 | 1070 | 1051 | 923.1 | 1193 | 1044 |
+| Q, 1 MHz range | 0 | 0.7047 | 0.7066 | 0.7011 | 0.7009 | 0.6969 |
+| Q, 1 MHz range | 31 | 0.7078 | 0.706 | 0.6999 | 0.705 | 0.7014 |
+| cutoff, 250 kHz range (kHz) | 0 | 209.5 | 186.1 | 164.4 | 258.7 | 227.9 |
+| cutoff, 250 kHz range (kHz) | 31 | 315 | 286 | 252.3 | 380.6 | 334.2 |
+| Q, 250 kHz range | 0 | 0.7005 | 0.6944 | 0.6908 | 0.701 | 0.7002 |
+| Q, 250 kHz range | 31 | 0.7013 | 0.6963 | 0.6917 | 0.7013 | 0.6987 |
+| THD, 1 MHz range (dBc) | 0 | -62.6 | -59.89 | -67.34 | -58.51 | -69.67 |
+| THD, 1 MHz range (dBc) | 31 | -66.27 | -68.84 | -74.29 | -63.29 | -69.88 |
+| THD, 250 kHz range (dBc) | 0 | -78.94 | -74.58 | -65.48 | -66.91 | -68.83 |
+| THD, 250 kHz range (dBc) | 31 | -75.57 | -72.68 | -67.83 | -70.39 | -69.42 |
+| least CMFB phase margin, both ranges (deg) | 0 | 73.91 | 77.11 | 76.79 | 71.8 | 71.3 |
+| least CMFB phase margin, both ranges (deg) | 31 | 74.73 | 78.2 | 78.24 | 72.29 | 71.94 |
+| least Vds - Vdsat, 1 MHz range (mV) | 0 | 107 | 116.1 | 109.8 | 105.5 | 98.6 |
+| least Vds - Vdsat, 1 MHz range (mV) | 31 | 59.18 | 60.23 | 21.46 | 89.77 | 55.5 |
+| output noise, 1 MHz range (uVrms) | 0 | 223.7 | 213.1 | 241.4 | 210.5 | 239 |
+| output noise, 1 MHz range (uVrms) | 31 | 229.7 | 218.8 | 247.5 | 215.4 | 244.9 |
+| power, 1 MHz range (uW) | 0 | 234.6 | 202.5 | 206.7 | 265.1 | 268.3 |
+| power, 1 MHz range (uW) | 31 | 342 | 292.8 | 299.6 | 386.7 | 390.9 |
+| largest Gm error, bias block's I0 (%) | 0 | 1.459 | 2.45 | 3.272 | 3.76 | 3.127 |
+| largest Gm error, bias block's I0 (%) | 31 | 0.7588 | 2.472 | 2.642 | 1.581 | 1.526 |

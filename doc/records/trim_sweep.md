@@ -2,7 +2,7 @@
 
 Written by `make trim-sweep` (doc/trim_plot.py) from the run below; do not edit.
 
-Command: `signoff sim records/trim.toml trim_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_sweep`
+Command: `signoff sim records/trim.toml trim_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/records/trim_sweep`
 
 Every code of both ranges is simulated at each corner's own process, capacitor corner, temperature and supply, with the extracted gm_cell in all four positions and bias, trim_dac, cap_bank and ctrl as schematic. The cutoff is the -3 dB point of the ac bench's response. A step is the change from one code to the next, as a percent of the lower code's cutoff.
 
@@ -10,15 +10,15 @@ Every code of both ranges is simulated at each corner's own process, capacitor c
 
 | Corner | Range | Code 0 | Code 16 | Code 31 | Largest step | Least step |
 |---|---|---|---|---|---|---|
-| tt | 1 MHz range | 835.8 kHz | 956.0 kHz | 1051.7 kHz | 0.96 % | 0.56 % |
-| tt | 250 kHz range | 203.9 kHz | 246.9 kHz | 307.7 kHz | 1.65 % | 1.10 % |
-| ss_cold | 1 MHz range | 820.8 kHz | 937.5 kHz | 1029.3 kHz | 1.00 % | 0.51 % |
-| ss_cold | 250 kHz range | 181.4 kHz | 221.3 kHz | 278.8 kHz | 1.74 % | 1.12 % |
-| ss_hot | 1 MHz range | 733.3 kHz | 831.3 kHz | 906.5 kHz | 0.91 % | 0.53 % |
-| ss_hot | 250 kHz range | 160.5 kHz | 195.7 kHz | 246.5 kHz | 1.71 % | 1.13 % |
-| ff_cold | 1 MHz range | 927.1 kHz | 1064.0 kHz | 1174.0 kHz | 1.00 % | 0.59 % |
-| ff_cold | 250 kHz range | 251.8 kHz | 302.4 kHz | 372.3 kHz | 1.53 % | 1.02 % |
-| ff_hot | 1 MHz range | 826.3 kHz | 940.1 kHz | 1029.8 kHz | 0.95 % | 0.50 % |
-| ff_hot | 250 kHz range | 222.0 kHz | 266.5 kHz | 328.2 kHz | 1.56 % | 1.05 % |
+| tt | 1 MHz range | 879.0 kHz | 984.2 kHz | 1069.8 kHz | 0.79 % | 0.50 % |
+| tt | 250 kHz range | 209.5 kHz | 253.7 kHz | 315.0 kHz | 1.87 % | 0.91 % |
+| ss_cold | 1 MHz range | 865.2 kHz | 967.9 kHz | 1050.8 kHz | 0.82 % | 0.48 % |
+| ss_cold | 250 kHz range | 186.1 kHz | 227.4 kHz | 286.0 kHz | 1.78 % | 1.05 % |
+| ss_hot | 1 MHz range | 770.3 kHz | 855.7 kHz | 923.1 kHz | 0.75 % | 0.44 % |
+| ss_hot | 250 kHz range | 164.4 kHz | 200.7 kHz | 252.3 kHz | 1.83 % | 1.04 % |
+| ff_cold | 1 MHz range | 973.4 kHz | 1094.5 kHz | 1193.3 kHz | 0.83 % | 0.54 % |
+| ff_cold | 250 kHz range | 258.7 kHz | 310.6 kHz | 380.6 kHz | 1.95 % | 0.84 % |
+| ff_hot | 1 MHz range | 862.6 kHz | 962.9 kHz | 1043.7 kHz | 0.82 % | 0.50 % |
+| ff_hot | 250 kHz range | 227.9 kHz | 273.4 kHz | 334.2 kHz | 2.15 % | 0.80 % |
 
 The cutoff rises with every code at every corner on both ranges.
