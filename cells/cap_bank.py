@@ -50,7 +50,7 @@ def trim_group(side, top, bit):
     plate = f"trim{side}{bit}"
     lines = ["", f"* trim bit {bit}, {'positive' if side == 'p' else 'negative'} side"]
     for unit in range(1, units + 1):
-        comment = "  $ 1.4 % of the node's 250 kHz capacitance, set by the instance" if unit == 1 and bit == 0 and side == "p" else ""
+        comment = "  $ 1.2 % of the node's 250 kHz capacitance, set by the instance" if unit == 1 and bit == 0 and side == "p" else ""
         lines.append(f"xct{side}{bit}_{unit:<3d}{top} {plate} sky130_fd_pr__cap_mim_m3_1 w={{wtrim}} l={{wtrim}}{comment}")
     columns = 2 ** ((bit + 1) // 2)
     rows = units // columns

@@ -39,7 +39,7 @@ xtien botn LEVEL BIAS VSS plate_tie
 * junctions reverse-biased while the plate floats.
 
 * trim bit 0, positive side
-xctp0_1  TOPP trimp0 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}  $ 1.4 % of the node's 250 kHz capacitance, set by the instance
+xctp0_1  TOPP trimp0 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}  $ 1.2 % of the node's 250 kHz capacitance, set by the instance
 cest_trimp0 trimp0 VSS {12.37e-18*(1*wtrim+0.28)*(1*wtrim+0.28) + 40.99e-18*2*((1*wtrim+0.28)+(1*wtrim+0.28))} $ bottom-plate estimate
 XMRTp0_1  trimp0  RANGE  trimp0s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W/L = 1, about 10 kohm for the pair at ss, 0 C, 1.62 V, a zero above 100 MHz
 XMCTp0_1  trimp0s_1  T0B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -896,12 +896,13 @@ aside devices under xctrl, and those named XSW (the trim DAC's switches).
 
 The power row holds the untrimmed code. A typical part trims the 1 MHz range
 above it, and the trim bench runs the power bench's transient at the code
-that it picks. The first trim read 301.3 uW at tt at code 23. With every
-trim bit on one shared bottom plate it read 298.9 uW at code 22, and with the
-DAC re-centred for the Gm error at code 0 it reads 300.4 uW at code 19
-(`signoff sim signoff/sassafras_biquad.toml trim --corner tt`, extracted
-core), 0.1 % over the specification's 300 uW. The project row trim_power
-holds the limit there and stays open in signoff/pending.
+that it picks, which the project row trim_power holds to the
+specification's 300 uW at tt. The first trim read 301.3 uW there at code 23.
+With every trim bit on one shared bottom plate it read 298.9 uW at code 22,
+and with the DAC re-centred for the Gm error at code 0 (below) it read
+300.4 uW at code 19. With the bank's least step at 1.2 % of the node (below)
+it reads 296.9 uW at code 18 (`signoff sim signoff/sassafras_biquad.toml
+trim --corner tt`, extracted core).
 
 The power that reaches 1 MHz at tt follows the node capacitance, since Gm
 must follow C and I0 goes as Gm squared. Before the modes the untrimmed
@@ -1125,7 +1126,7 @@ With PD and T4 high, the off current at ff_hot read 139 nA, of which about
 inverters now have l = 1 um and an hvt PMOS, since the pins are static and
 the inverters drive only gates.
 
-## Trim plates on one bottom plate a bit
+## Trim plates on one bottom plate a bit, and the code step
 
 The first trim schematic estimated every trim unit's bottom plate on its
 own, 31 small plates a side whose fringe took 2.4 % off the 1 MHz cutoff.
@@ -1136,3 +1137,15 @@ capm tops, in an array with the kit's capm spacing. The estimate is then
 that plate's area and outer edge. On the 1 MHz range at tt the cutoff rose
 from 956.0 to 959.6 kHz at code 16, and every switched plate, the trim
 plates too, now has its tie.
+
+The shared plates and the ties made the code steps of the 250 kHz range
+uneven. An open bit leaves on the node its plate's parasitic and its tie in
+series with its MIM, and neither now grows with the bit's weight, so the low
+bits move the node by less than their share. The step from code 15 to 16
+read 2.15 % at ff_hot against the 2 % that the trim allows (`signoff sim
+records/trim.toml trim_sweep --corner ff_hot`). A plate of its own for every
+trim unit read 2.08 %, and a tie for every unit made it even but cost 5 % of
+the 1 MHz cutoff, since each long tie loads its plate with about 9 fF. The
+bank's least step is now 1.2 % of the node (5.64 um units on node 1, 7.77 um
+on node 2) with the shared plates and one tie a bit, and the largest step
+reads 1.93 % (ff_hot, `make trim-sweep`).
