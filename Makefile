@@ -50,11 +50,14 @@ CROSSING_BENCHES := gm shifter sat ac cmfb startup function
 JOBS      ?= 3
 
 # One record section: heading, the command with its exit status, the log
-# lines that match a pattern, and the table. A failed run stays in the record.
-SECTION = section() { \
+# lines that match a pattern, and the table. A failed run stays in the record,
+# and the target then ends with status 1 (finish).
+SECTION = failed=0; finish() { [ $$failed -eq 0 ] || echo "a run of this record failed; see its section" >&2; exit $$failed; }; \
+	section() { \
 	heading=$$1; command=$$2; pattern=$$3; folder=$$4; \
 	echo "$$command" >&2; \
 	$$command > $$folder.log 2>&1; status=$$?; \
+	[ $$status -eq 0 ] || failed=1; \
 	printf '\n%s\n\nCommand: `%s` (exit %s)\n\n' "$$heading" "$$command" "$$status"; \
 	grep -E "$$pattern" $$folder.log | sed 's/^/    /'; \
 	[ $$status -eq 0 ] || tail -n 3 $$folder.log | sed 's/^/    /'; \
@@ -77,7 +80,8 @@ mismatch: $(LAYOUT)
 			"signoff sim records/mismatch.toml $$benches --corner $$corners --samples 20 -j $(JOBS) --out $$folder" \
 			'mismatch:|^Not a sign-off' $$folder >> $$out; \
 		if [ -f $$folder/spec/values.csv ]; then cp $$folder/spec/values.csv $(RECORDS)/mismatch_$$(basename $$folder).csv; fi; \
-	done
+	done; \
+	finish
 
 # each block's shortest bench at the crossing corners, one table a corner
 crossings: $(LAYOUT)
@@ -90,7 +94,8 @@ crossings: $(LAYOUT)
 		section "## $$corner" \
 			"signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out $$folder" \
 			'^Not a sign-off|error|failed' $$folder >> $$out; \
-	done
+	done; \
+	finish
 
 # One record on the model at tt: the run, then its table from the run folder.
 # Arguments: the bench of records/model.toml and the record's title.
@@ -103,7 +108,8 @@ define MODEL_RECORD
 		"signoff sim records/model.toml $(1) --corner tt --out $$folder" \
 		'^Not a sign-off' $$folder >> $$out; \
 	$(PYTHON) -m model.records report $(1) $$folder/spec/$(1)/tt >> $$out \
-		|| echo "No figures: the run above failed." >> $$out
+		|| { echo "No figures: the run above failed." >> $$out; failed=1; }; \
+	finish
 endef
 
 # THD against amplitude, with transistor points beside it; the CSV feeds make plots
@@ -147,7 +153,8 @@ range-change: $(LAYOUT)
 	section "## Soon after power-up" \
 		"signoff sim records/range_change.toml range_change_powerup --corner $(RANGE_CORNERS) -j $(JOBS) --out build/records/range_change/powerup" \
 		'^range_change_powerup |^Not a sign-off' build/records/range_change/powerup >> $$out; \
-	printf '\nThe filter powers up on the 1 MHz range from 0 V, RANGE rises at 60 us and falls at 200 us, and the record ends at 300 us. The switched plates ride up with their nodes during the VDD ramp, and the ties bring them down at a fraction of a nanoampere, so at 60 us they still sit near VCM.\n' >> $$out
+	printf '\nThe filter powers up on the 1 MHz range from 0 V, RANGE rises at 60 us and falls at 200 us, and the record ends at 300 us. The switched plates ride up with their nodes during the VDD ramp, and the ties bring them down at a fraction of a nanoampere, so at 60 us they still sit near VCM.\n' >> $$out; \
+	finish
 
 # PSRR over 200 fixed-seed samples at tt and at the corner where 20 samples
 # read least. The limits are those of psrr_mismatch and its stretch row.
@@ -184,7 +191,8 @@ psrr-samples: $(LAYOUT)
 	command="$(PYTHON) -m meas.psrr_yield$$files --samples $(PSRR_SAMPLES) --limits $(PSRR_LIMITS) --csv $(RECORDS)/psrr_samples.csv"; \
 	$$command > $$base/yield.md 2>&1; status=$$?; \
 	printf '\n## Yield\n\nCommand: `%s` (exit %s)\n\n' "$$command" $$status >> $$out; \
-	if [ $$status -eq 0 ]; then cat $$base/yield.md; else sed 's/^/    /' $$base/yield.md; fi >> $$out
+	if [ $$status -eq 0 ]; then cat $$base/yield.md; else sed 's/^/    /' $$base/yield.md; failed=1; fi >> $$out; \
+	finish
 
 # gm_cell into build/layout, rebuilt only when its script changes
 # Magic exits with status 0 even when the script fails, so the recipe checks for the cell it writes.
@@ -275,4 +283,5 @@ trim-ends: $(LAYOUT)
 	section "## Benches at codes 0 and 31" "$(TRIM_ENDS_RUN)" '^Not a sign-off' $(TRIM_ENDS)/run >> $$out; \
 	section "## Gm error and saturation margin on the end-code rows" "$(TRIM_GM_RUN)" '^Not a sign-off|^gm_ends ' $(TRIM_ENDS)/gm >> $$out; \
 	printf '\n## Figures\n\nThe worst of each bench over its ranges and operating points (least for the phase margin and the saturation margin, largest otherwise).\n\n' >> $$out; \
-	$(PYTHON) doc/trim_ends.py report --ends $(TRIM_ENDS)/run --gm $(TRIM_ENDS)/gm >> $$out
+	$(PYTHON) doc/trim_ends.py report --ends $(TRIM_ENDS)/run --gm $(TRIM_ENDS)/gm >> $$out || failed=1; \
+	finish

@@ -326,65 +326,65 @@ def deck(header, netlist, body):
     return "\n".join(lines + [body, ".end", ""])
 
 
-def run(skip, sweep):
-    folder, header, netlist, vdd = environment()
-    bench = (ROOT / "benches" / "ac.sp").read_text()
-    body = circuit(bench)
-    ac_command = control_line(bench, "ac")
-    figures = []
-    sessions = []
-
-    try:
-        if sweep:
-            corner = Filter(folder / "sweep", "sweep", deck(header, netlist, body), vdd, ac_command)
-            sessions.append(corner)
-            rows = ["range,code,fc_khz"]
-            for band in RANGES:
-                for code in range(CODES):
-                    fc, _ = corner.cutoff(band, code, "sweep")
-                    figures.append((f"fc_{band}_code{code}_khz", fc / 1e3))
-                    rows.append(f"{band},{code},{fc / 1e3:.6g}")
-            corner.close()
-            (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
-            return figures
-
-        trim = Filter(folder / "search", "search",
-                      deck(rewrite_header(header, TRIM_TEMP, TRIM_VDD), netlist, body),
-                      TRIM_VDD, ac_command)
-        sessions.append(trim)
-        searches = {}
-        for band, (_, nominal, _) in RANGES.items():
-            searches[band] = binary_search(lambda code, band=band: trim.cutoff(band, code, "search")[0],
-                                           nominal)
-        trim.close()
-
-        corner = Filter(folder / "corner", "corner", deck(header, netlist, body), vdd, ac_command)
-        sessions.append(corner)
-        held = {band: corner.cutoff(band, search.code, "held")[0] for band, search in searches.items()}
-        listings = corner.listings("1m", searches["1m"].code)
-        power = corner.power("1m", searches["1m"].code, (ROOT / "benches" / "power.sp").read_text())
-        distortion = {}
-        for band, (_, nominal, thd_bench) in RANGES.items():
-            text = (ROOT / "benches" / thd_bench).read_text()
-            distortion[band] = corner.distortion(band, searches[band].code, text, nominal / 5)
-        corner.close()
-    except BaseException:
-        for session in sessions:
-            session.kill()
-        raise
+def search_codes(folder, header, netlist, body, ac_command, sessions):
+    """The search of both ranges in a session at the trim conditions."""
+    trim = Filter(folder / "search", "search",
+                  deck(rewrite_header(header, TRIM_TEMP, TRIM_VDD), netlist, body),
+                  TRIM_VDD, ac_command)
+    sessions.append(trim)
+    searches = {}
+    for band, (_, nominal, _) in RANGES.items():
+        searches[band] = binary_search(lambda code, band=band: trim.cutoff(band, code, "search")[0],
+                                       nominal)
+    trim.close()
 
     for band, search in searches.items():
         visited = ", ".join(f"{code}: {fc / 1e3:.2f}" for code, fc in sorted(search.cutoffs.items()))
         print(f"# {band} range at {TRIM_TEMP} C and {TRIM_VDD} V, kHz by code: {visited}")
         for problem in search.problems:
             print(f"# {band} range: {problem}")
+    return searches
+
+
+def sweep_codes(corner):
+    figures = []
+    rows = ["range,code,fc_khz"]
+    for band in RANGES:
+        for code in range(CODES):
+            fc, _ = corner.cutoff(band, code, "sweep")
+            figures.append((f"fc_{band}_code{code}_khz", fc / 1e3))
+            rows.append(f"{band},{code},{fc / 1e3:.6g}")
+    corner.close()
+    (corner.session.folder.parent / "sweep.csv").write_text("\n".join(rows) + "\n")
+    return figures
+
+
+def held_figures(corner, searches):
+    """Cutoff of each range at the searched code, at the corner's own conditions."""
+    held = {band: corner.cutoff(band, search.code, "held")[0] for band, search in searches.items()}
+    corner.close()
+    figures = []
     for band, search in searches.items():
-        nominal = RANGES[band][1]
         figures += [(f"code_{band}", search.code),
                     (f"fc_trim_{band}_khz", search.cutoff / 1e3),
                     (f"fc_held_{band}_khz", held[band] / 1e3)]
     figures += [("trim_err_pct", searches[band].error_pct) for band in RANGES]
     figures += [("held_err_pct", (held[band] / RANGES[band][1] - 1) * 100) for band in RANGES]
+    figures.append(("search_misses", sum(not search.converged for search in searches.values())))
+    return figures
+
+
+def coded_figures(corner, searches, skip):
+    """Saturation margin, power and THD at the corner with each range at its searched code."""
+    listings = corner.listings("1m", searches["1m"].code)
+    power = corner.power("1m", searches["1m"].code, (ROOT / "benches" / "power.sp").read_text())
+    distortion = {}
+    for band, (_, nominal, thd_bench) in RANGES.items():
+        text = (ROOT / "benches" / thd_bench).read_text()
+        distortion[band] = corner.distortion(band, searches[band].code, text, nominal / 5)
+    corner.close()
+
+    figures = [(f"code_{band}", search.code) for band, search in searches.items()]
     for path in listings:
         kept, _, _ = sat.select(sat.parse(path.read_text(), str(path)), "m.xdut.", skip)
         device = sat.worst(kept)
@@ -392,19 +392,45 @@ def run(skip, sweep):
         print(f"# worst device in {path.name}: {device.name}")
     figures += [("thd_db", distortion[band]) for band in RANGES]
     figures.append(("power_uw", power))
-    figures.append(("search_misses", sum(not search.converged for search in searches.values())))
     return figures
+
+
+def run(skip, mode):
+    folder, header, netlist, vdd = environment()
+    bench = (ROOT / "benches" / "ac.sp").read_text()
+    body = circuit(bench)
+    ac_command = control_line(bench, "ac")
+    sessions = []
+
+    def corner(name):
+        session = Filter(folder / name, name, deck(header, netlist, body), vdd, ac_command)
+        sessions.append(session)
+        return session
+
+    try:
+        if mode == "sweep":
+            return sweep_codes(corner("sweep"))
+        searches = search_codes(folder, header, netlist, body, ac_command, sessions)
+        if mode == "held":
+            return held_figures(corner("corner"), searches)
+        return coded_figures(corner("corner"), searches, skip)
+    except BaseException:
+        for session in sessions:
+            session.kill()
+        raise
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.trim", description=__doc__)
     parser.add_argument("--skip", action="append", default=[],
                         help="devices the saturation margin sets aside, as in the sat bench (repeatable)")
-    parser.add_argument("--sweep", action="store_true",
-                        help="print the cutoff of every code on both ranges at the corner instead")
+    parser.add_argument("--mode", choices=("held", "coded", "sweep"), default="held",
+                        help="held: the searched codes and their cutoff at the corner; "
+                             "coded: saturation, power and THD at the searched codes; "
+                             "sweep: the cutoff of every code on both ranges at the corner")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        figures = run(args.skip, args.sweep)
+        figures = run(args.skip, args.mode)
     except (SimulationError, MeasError, raw.RawError, sat.ListingError) as error:
         print(f"meas.trim: {error}", file=sys.stderr)
         return 1

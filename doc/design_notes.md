@@ -701,30 +701,30 @@ is high and its bit is low, so the connected capacitance falls as the code
 rises. Every unit has its own RANGE switch at the plate and a code switch to
 VSS, both nfet_01v8 at W/L = 0.5/0.5. The five range plates of each side
 lost the 15 units that code 16 connects, so the node capacitance at code 16
-is what it was.
+is what it was. Each bit's units share one bottom plate, which takes one
+plate tie.
 
 | Bank | Trim unit | MIM a unit at tt | Share of the 250 kHz node | Range plates, 5 a side |
 |---|---|---|---|---|
-| node 1 (xbank1) | 6.1 um square | 78 fF | 1.4 % | 17.3 um square (was 20.39) |
-| node 2 (xbank2) | 8.4 um square | 146 fF | 1.4 % | 23.8 um square (was 28.02) |
+| node 1 (xbank1) | 5.64 um square | 67 fF | 1.2 % | 17.78 um square (was 20.39) |
+| node 2 (xbank2) | 7.77 um square | 125 fF | 1.2 % | 24.45 um square (was 28.02) |
 
 The units keep the same share of both nodes, so Q stays put across the
-codes (0.700 to 0.703 at tt). On the 1 MHz range every trim plate floats
+codes (0.700 to 0.701 at tt). On the 1 MHz range every trim plate floats
 behind its open RANGE switch whatever the code, so the banks add the same
-small load at every code. Node 1's fixed MIM went from 7.6 um to 6.7 um to
-bring Q of the 1 MHz range back to 0.705 (see the note on the 1 MHz cutoff
-below).
+small load at every code. Node 1's fixed MIM went from 7.6 um to 8.8 um to
+bring Q of the 1 MHz range back to 0.707 at tt.
 
 ### Current DAC (1 MHz range)
 
-trim_dac takes one unit of the reference diode (0.45 uA) into an 11-unit
+trim_dac takes one unit of the reference diode (0.45 uA) into a 12-unit
 nfet_01v8 diode, so each DAC unit (w = 1, l = 8, the turnaround diode's
-unit) carries about 41 nA, 1/66 of I0. Seven fixed units and the switched
-units of the bits with T<k> low draw their current out of the turnaround
-diode, which now has 8 PMOS units where it had 6. At code 16 the DAC draws
-22 units, which is what the two extra turnaround units give, so
+unit) carries about 38 nA, 1/76 of I0 at code 16. Five fixed units and the
+switched units of the bits with T<k> low draw their current out of the
+turnaround diode, which now has 8 PMOS units where it had 6. At code 16 the
+DAC draws 20 units, 20/12 of a reference unit, so
 
-    I0(code) = I0(16) * (1 + (code - 16)/66)
+    I0(code) = I0(16) * (1 + (code - 16)/76)
 
 A bit is switched at the gates of its units (to dacn or to VSS), so an off
 unit keeps its drain on the turnaround and no current is thrown away. On
@@ -734,41 +734,36 @@ reference unit and pulls dacn to VSS, so the DAC draws nothing.
 
 | Figure at tt | Code 0 | Code 16 | Code 31 | Source |
 |---|---|---|---|---|
-| I0 of one cell | 2.125 uA | 2.779 uA | 3.396 uA | gm_ends bench at codes 0 and 31, an operating point of the filter at code 16 |
-| I0 against code 16 | 0.764 | 1 | 1.222 | |
-
-The extra supply current at code 16 is 1.67 uA at tt (152.72 against
-151.04 uA, an operating point of the filter before and after), and I0 at
-code 16 is 0.2 % above its old value.
+| I0 of one cell | 2.33 uA | 2.93 uA | 3.49 uA | gm_ends bench at codes 0 and 31, an operating point of its deck at code 16 |
+| I0 against code 16 | 0.795 | 1 | 1.193 | |
 
 ### Step and span
 
 From `make trim-sweep` (doc/records/trim_sweep.md), every code of both
 ranges at each corner's own conditions, extracted gm_cell in all four
-positions, bias, trim_dac, cap_bank and ctrl as schematics:
+positions, the other blocks as schematics:
 
 | Range | Span at tt (code 0 to 31) | Largest step, five corners | Least step, five corners |
 |---|---|---|---|
-| 1 MHz | 835.8 to 1051.7 kHz | 1.00 % | 0.50 % |
-| 250 kHz | 203.9 to 307.7 kHz | 1.74 % | 1.02 % |
+| 1 MHz | 879.9 to 1070.9 kHz | 0.84 % | 0.44 % |
+| 250 kHz | 214.8 to 303.8 kHz | 1.93 % | 0.66 % |
 
 The cutoff rises with every code at every corner. At 27 C and 1.8 V the slow
-process with high capacitors needs code 30 on the 1 MHz range and code 26 on
-the 250 kHz range, and the fast process with low capacitors needs codes 17
-and 6, so both ranges keep at least one step to spare at each end (the
-1 MHz range exactly one at the slow end).
+process with high capacitors needs code 26 on both ranges, and the fast
+process with low capacitors needs codes 12 and 1, so both ranges keep at
+least one step to spare at each end (the 250 kHz range exactly one at the
+fast end).
 
 ### Code 16
 
-From `signoff sim signoff/sassafras_biquad.toml function ac thd_1m thd_250k gm
-psrr noise cmfb power sat startup sideband model --corner tt` on the
+From `signoff sim signoff/sassafras_biquad.toml ac power --corner tt` on the
 extracted core, code 16 reads as below against the figures before the trim.
 
 | Figure at tt | Before | Code 16 |
 |---|---|---|
-| fc_1m_khz, q_1m | 979.3 kHz, 0.708 | 956.0 kHz, 0.705 |
-| fc_250k_khz, q_250k | 248.3 kHz, 0.700 | 246.9 kHz, 0.701 |
-| power_uw | 272 | 274.9 |
+| fc_1m_khz, q_1m | 979.3 kHz, 0.708 | 985.2 kHz, 0.707 |
+| fc_250k_khz, q_250k | 248.3 kHz, 0.700 | 253.6 kHz, 0.701 |
+| power_uw | 272 | 290 |
 
 ### The trim search
 
@@ -787,17 +782,17 @@ the nominal cutoff, or whose cutoff falls with the code counts in
 search_misses, which the row trim_search holds at 0.
 
 From `signoff sim signoff/sassafras_biquad.toml trim --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, extracted core:
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core:
 
 | Corner | Code, 1 MHz / 250 kHz | Trimmed error, 1 MHz / 250 kHz | Held error, 1 MHz / 250 kHz | Least Vds - Vdsat | THD, 1 MHz / 250 kHz |
 |---|---|---|---|---|---|
-| tt | 23 / 17 | +0.24 / +0.12 % | +0.24 / +0.12 % | 87.0 mV | -68.7 / -79.3 dBc |
-| ss_cold | 30 / 26 | +0.27 / +0.39 % | +2.36 / +2.62 % | 69.5 mV | -70.9 / -74.6 dBc |
-| ss_hot | 30 / 26 | +0.27 / +0.39 % | -9.83 / -9.24 % | 31.9 mV | -68.0 / -65.7 dBc |
-| ff_cold | 17 / 6 | +0.19 / +0.34 % | +7.16 / +7.40 % | 130.7 mV | -63.2 / -66.5 dBc |
-| ff_hot | 17 / 6 | +0.19 / +0.34 % | -5.34 / -5.28 % | 104.8 mV | -67.3 / -68.1 dBc |
+| tt | 18 / 15 | -0.24 / -0.21 % | -0.24 / -0.21 % | 91.2 mV | -65.5 / -79.5 dBc |
+| ss_cold | 26 / 26 | +0.15 / +0.57 % | +2.53 / +2.96 % | 69.9 mV | -67.3 / -74.5 dBc |
+| ss_hot | 26 / 26 | +0.15 / +0.57 % | -9.72 / -9.14 % | 34.8 mV | -73.6 / -67.0 dBc |
+| ff_cold | 12 / 1 | -0.08 / -0.25 % | +6.67 / +6.84 % | 105.4 mV | -61.1 / -67.7 dBc |
+| ff_hot | 12 / 1 | -0.08 / -0.25 % | -5.97 / -5.96 % | 98.6 mV | -70.9 / -68.5 dBc |
 
-The held code drifts by -9.8 % at ss_hot and +7.4 % at ff_cold, close to the
+The held code drifts by -9.7 % at ss_hot and +6.8 % at ff_cold, close to the
 -9.4 % and +7.1 % that the cutoff-spread record predicts. One corner takes
 about 75 s on one core.
 
@@ -805,47 +800,43 @@ about 75 s on one core.
 
 The gm_ends bench biases one gm_cell from the bias block at codes 0 and 31
 and sweeps it as the gm bench does. The sat_top bench is the sat bench at
-code 31. Both run the extracted gm_cell at five corners. `make trim-ends JOBS=2`
+code 31. Both run the extracted gm_cell at five corners. `make trim-ends`
 writes each bench that the code moves at codes 0 and 31 into
-build/records/trim_ends (doc/trim_ends.py) and runs
-
-    signoff sim build/records/trim_ends/trim_ends.toml ac_code0 ac_code31 thd_1m_code0 thd_1m_code31 thd_250k_code0 thd_250k_code31 cmfb_code0 cmfb_code31 sat_code0 sat_code31 noise_code0 noise_code31 power_code0 power_code31 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_ends/run
-    signoff sim signoff/sassafras_biquad.toml gm_ends sat_top --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/records/trim_ends/gm
-
-with the extracted gm_cell in all four positions. The worst figure of each
-bench (doc/records/trim_ends.md):
+build/records/trim_ends (doc/trim_ends.py) and runs them with the gm_ends
+and sat_top benches at five corners, with the extracted gm_cell in all four
+positions. The commands are in the record. The worst figure of each bench
+(doc/records/trim_ends.md):
 
 | Figure | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff, 1 MHz range (kHz) | 0 | 835.8 | 820.2 | 733.3 | 927.1 | 826.3 |
-| cutoff, 1 MHz range (kHz) | 31 | 1052 | 1029 | 906.5 | 1174 | 1030 |
-| Q, 1 MHz range | 0 | 0.7031 | 0.702 | 0.6974 | 0.7018 | 0.6992 |
-| Q, 1 MHz range | 31 | 0.7057 | 0.7014 | 0.6962 | 0.7054 | 0.7032 |
-| cutoff, 250 kHz range (kHz) | 0 | 203.9 | 181.4 | 160.5 | 251.8 | 222 |
-| cutoff, 250 kHz range (kHz) | 31 | 307.7 | 278.8 | 246.5 | 372.3 | 328.2 |
-| Q, 250 kHz range | 0 | 0.6996 | 0.6937 | 0.6904 | 0.7002 | 0.6995 |
-| Q, 250 kHz range | 31 | 0.7029 | 0.6964 | 0.6929 | 0.7043 | 0.7033 |
-| THD, 1 MHz range (dBc) | 0 | -61.47 | -58.74 | -62.38 | -57.48 | -63.39 |
-| THD, 1 MHz range (dBc) | 31 | -70.09 | -71.28 | -68.12 | -66.09 | -71.21 |
-| THD, 250 kHz range (dBc) | 0 | -78.28 | -72.69 | -64.84 | -66.1 | -67.74 |
-| THD, 250 kHz range (dBc) | 31 | -80.75 | -75.25 | -66.14 | -68.82 | -70.56 |
-| least CMFB phase margin, both ranges (deg) | 0 | 76 | 78.96 | 78.42 | 74.16 | 73.31 |
-| least CMFB phase margin, both ranges (deg) | 31 | 76.54 | 79.85 | 79.67 | 74.43 | 73.81 |
-| least Vds - Vdsat, 1 MHz range (mV) | 0 | 154.9 | 140.6 | 127.1 | 178.2 | 161.5 |
-| least Vds - Vdsat, 1 MHz range (mV) | 31 | 65.48 | 67.38 | 29.02 | 95.44 | 62.27 |
-| output noise, 1 MHz range (uVrms) | 0 | 222.3 | 211.4 | 239.7 | 209.8 | 238.6 |
-| output noise, 1 MHz range (uVrms) | 31 | 229.2 | 217.9 | 246.7 | 215.4 | 245.1 |
-| power, 1 MHz range (uW) | 0 | 214.6 | 186 | 189.7 | 241.4 | 244.6 |
-| power, 1 MHz range (uW) | 31 | 331.6 | 284.2 | 290.8 | 373.9 | 378.6 |
-| largest Gm error, bias block's I0 (%) | 0 | 1.722 | 3.703 | 3.179 | 4.971 | 3.215 |
-| largest Gm error, bias block's I0 (%) | 31 | 0.7792 | 2.25 | 2.694 | 1.609 | 1.743 |
+| cutoff, 1 MHz range (kHz) | 0 | 879.9 | 866.2 | 771.1 | 974.4 | 863.6 |
+| cutoff, 1 MHz range (kHz) | 31 | 1071 | 1052 | 924.1 | 1195 | 1045 |
+| Q, 1 MHz range | 0 | 0.7047 | 0.7066 | 0.7011 | 0.7009 | 0.6969 |
+| Q, 1 MHz range | 31 | 0.7078 | 0.706 | 0.6998 | 0.7049 | 0.7011 |
+| cutoff, 250 kHz range (kHz) | 0 | 214.8 | 191.2 | 168.8 | 265.3 | 233.6 |
+| cutoff, 250 kHz range (kHz) | 31 | 303.8 | 275.6 | 243 | 367.5 | 322.8 |
+| Q, 250 kHz range | 0 | 0.7005 | 0.6944 | 0.6908 | 0.701 | 0.7002 |
+| Q, 250 kHz range | 31 | 0.7011 | 0.696 | 0.6914 | 0.7011 | 0.6985 |
+| THD, 1 MHz range (dBc) | 0 | -62.47 | -59.8 | -67.4 | -58.47 | -69.57 |
+| THD, 1 MHz range (dBc) | 31 | -66.06 | -68.54 | -73.92 | -63.22 | -69.65 |
+| THD, 250 kHz range (dBc) | 0 | -79.06 | -74.7 | -65.48 | -67.06 | -68.97 |
+| THD, 250 kHz range (dBc) | 31 | -76.15 | -72.67 | -67.65 | -70.57 | -69.43 |
+| least CMFB phase margin, both ranges (deg) | 0 | 73.86 | 77.06 | 76.75 | 71.75 | 71.25 |
+| least CMFB phase margin, both ranges (deg) | 31 | 74.68 | 78.17 | 78.2 | 72.24 | 71.89 |
+| least Vds - Vdsat, 1 MHz range (mV) | 0 | 107 | 116.1 | 109.8 | 105.5 | 98.6 |
+| least Vds - Vdsat, 1 MHz range (mV) | 31 | 59.18 | 60.23 | 21.46 | 89.77 | 55.5 |
+| output noise, 1 MHz range (uVrms) | 0 | 223.8 | 213.2 | 241.5 | 210.6 | 239.1 |
+| output noise, 1 MHz range (uVrms) | 31 | 229.7 | 218.9 | 247.6 | 215.5 | 245 |
+| power, 1 MHz range (uW) | 0 | 234.6 | 202.5 | 206.7 | 265.1 | 268.3 |
+| power, 1 MHz range (uW) | 31 | 342 | 292.8 | 299.6 | 386.7 | 390.9 |
+| largest Gm error, bias block's I0 (%) | 0 | 1.459 | 2.45 | 3.272 | 3.76 | 3.127 |
+| largest Gm error, bias block's I0 (%) | 31 | 0.7588 | 2.472 | 2.642 | 1.581 | 1.526 |
 
-Three figures sit close to their limits at an end code: the Gm error at
-code 0 and ff_cold (4.97 % against 5 %), the saturation margin at code 31
-and ss_hot (29 mV) and, on the 250 kHz range at code 0 and ss_hot, a cutoff
-of 160.5 kHz, below the 162.5 kHz that the untrimmed row allows. The last
-is a code that no part needs, since a slow part trims to code 26. Power at
-the end codes is given for completeness, since the power row holds code 16.
+At the end codes the Gm error reads 3.76 % at worst (code 0, ff_cold), the
+saturation margin 21.5 mV (code 31, ss_hot), and the 250 kHz range at code 0
+and ss_hot 168.8 kHz, inside the untrimmed row's 162.5 kHz. Power at the end
+codes is given for completeness, since the power row holds code 16 and the
+row trim_power the code of a typical part.
 
 ### Planted fault
 
@@ -981,12 +972,13 @@ The change back to 1 MHz now takes longer than before (it read 0.002 us),
 because the ties draw the charge for the plates through the nodes. The common
 mode stays within 40 mV of its final value while they do.
 
-Under PD the plate bias's current source is off and BIAS is pulled to VSS, so
-the ties are off and LEVEL floats. The plates keep their charge for as long
-as the switches' off current allows (under 1 pA at tt and 6 pA at ff, 70 C,
-against 4 to 8 pF, so seconds), and the power-down hold keeps their nodes at
-VCM. A short power-down therefore leaves the plates at their level, while a
-long one leaves them near 0 V, which is the start of the plate bench.
+Under PD the plate bias's full-current source is off, and its keeper (see
+the note on wake-up below) holds LEVEL about 0.1 V above its running value
+with a few tens of nA, so every plate stays at or above its level through a
+power-down of any length while the power-down hold keeps their nodes at VCM.
+Only a change back to the 1 MHz range starts the plates at 0 V, which is the
+start of the plate bench. The plate-bias figures of the table above were
+taken before the keeper was added.
 
 After power-up the plates ride up with their nodes to about 1.24 V, and the
 ties pull them down at their saturation current only, which takes tens of
@@ -1069,6 +1061,19 @@ curve. At 100 mV the static term then lies well under the transcapacitance's,
 so the miss there no longer shows. The model's cutoff stays within 0.74 % of
 the transistors at every corner (`signoff sim signoff/sassafras_biquad.toml
 model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`).
+
+On the final netlists (the mirror-symmetric gm_cell with its header, the
+trim at code 16 and the plate keeper) the same record reads -4.2, +2.6 and
++3.2 dB on the 1 MHz range and +0.8, +1.2 and +0.3 dB on the 250 kHz range
+(`make thd-amplitude`, doc/records/thd_amplitude.md). The model bench first
+still biased the cell at the 2.73 uA of the design before the trim, while
+code 16 now gives 2.93 uA, and read up to 4.4 dB off on the 1 MHz range. With
+the bench at 2.93 uA the 250 kHz range is back within 1.3 dB, but the 1 MHz
+range stays outside 3 dB at 100 and 300 mV. The model's third harmonic at
+100 mV on that range comes from the transcapacitance term alone, which the
+quartic fit carries only to about 3 %. After these three attempts and the
+rerun the 1 MHz long spectra are withdrawn from the datasheet, and only the
+250 kHz range's are given there. The record keeps both.
 
 ## Wake-up refilled the plates through the integrator nodes
 

@@ -6,7 +6,7 @@ The benches of the filter run with every trim pin low (code 0) and every trim pi
 
 ## Benches at codes 0 and 31
 
-Command: `signoff sim build/records/trim_ends/trim_ends.toml ac_code0 ac_code31 thd_1m_code0 thd_1m_code31 thd_250k_code0 thd_250k_code31 cmfb_code0 cmfb_code31 sat_code0 sat_code31 noise_code0 noise_code31 power_code0 power_code31 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/records/trim_ends/run` (exit 0)
+Command: `signoff sim build/records/trim_ends/trim_ends.toml ac_code0 ac_code31 thd_1m_code0 thd_1m_code31 thd_250k_code0 thd_250k_code31 cmfb_code0 cmfb_code31 sat_code0 sat_code31 noise_code0 noise_code31 power_code0 power_code31 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/records/trim_ends/run` (exit 0)
 
     Not a sign-off. Schematic of ctrl, bias, plate_bias, cap_bank; runs in build/records/trim_ends/run/spec
 
@@ -14,7 +14,7 @@ No row judges these figures.
 
 ## Gm error and saturation margin on the end-code rows
 
-Command: `signoff sim signoff/sassafras_biquad.toml gm_ends sat_top --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/records/trim_ends/gm` (exit 0)
+Command: `signoff sim signoff/sassafras_biquad.toml gm_ends sat_top --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/records/trim_ends/gm` (exit 0)
 
     gm_ends tt: i0_code0_ua=2.3268, i0_code31_ua=3.4946, gm_error_pct=0.32931..1.459, gm0_us=11.063..13.495
     gm_ends ss_cold: i0_code0_ua=2.2896, i0_code31_ua=3.419, gm_error_pct=0.11502..2.4724, gm0_us=10.973..13.397
@@ -34,24 +34,24 @@ The worst of each bench over its ranges and operating points (least for the phas
 
 | Figure | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff, 1 MHz range (kHz) | 0 | 879 | 865.2 | 770.3 | 973.4 | 862.6 |
-| cutoff, 1 MHz range (kHz) | 31 | 1070 | 1051 | 923.1 | 1193 | 1044 |
+| cutoff, 1 MHz range (kHz) | 0 | 879.9 | 866.2 | 771.1 | 974.4 | 863.6 |
+| cutoff, 1 MHz range (kHz) | 31 | 1071 | 1052 | 924.1 | 1195 | 1045 |
 | Q, 1 MHz range | 0 | 0.7047 | 0.7066 | 0.7011 | 0.7009 | 0.6969 |
-| Q, 1 MHz range | 31 | 0.7078 | 0.706 | 0.6999 | 0.705 | 0.7014 |
-| cutoff, 250 kHz range (kHz) | 0 | 209.5 | 186.1 | 164.4 | 258.7 | 227.9 |
-| cutoff, 250 kHz range (kHz) | 31 | 315 | 286 | 252.3 | 380.6 | 334.2 |
+| Q, 1 MHz range | 31 | 0.7078 | 0.706 | 0.6998 | 0.7049 | 0.7011 |
+| cutoff, 250 kHz range (kHz) | 0 | 214.8 | 191.2 | 168.8 | 265.3 | 233.6 |
+| cutoff, 250 kHz range (kHz) | 31 | 303.8 | 275.6 | 243 | 367.5 | 322.8 |
 | Q, 250 kHz range | 0 | 0.7005 | 0.6944 | 0.6908 | 0.701 | 0.7002 |
-| Q, 250 kHz range | 31 | 0.7013 | 0.6963 | 0.6917 | 0.7013 | 0.6987 |
-| THD, 1 MHz range (dBc) | 0 | -62.6 | -59.89 | -67.34 | -58.51 | -69.67 |
-| THD, 1 MHz range (dBc) | 31 | -66.27 | -68.84 | -74.29 | -63.29 | -69.88 |
-| THD, 250 kHz range (dBc) | 0 | -78.94 | -74.58 | -65.48 | -66.91 | -68.83 |
-| THD, 250 kHz range (dBc) | 31 | -75.57 | -72.68 | -67.83 | -70.39 | -69.42 |
-| least CMFB phase margin, both ranges (deg) | 0 | 73.91 | 77.11 | 76.79 | 71.8 | 71.3 |
-| least CMFB phase margin, both ranges (deg) | 31 | 74.73 | 78.2 | 78.24 | 72.29 | 71.94 |
+| Q, 250 kHz range | 31 | 0.7011 | 0.696 | 0.6914 | 0.7011 | 0.6985 |
+| THD, 1 MHz range (dBc) | 0 | -62.47 | -59.8 | -67.4 | -58.47 | -69.57 |
+| THD, 1 MHz range (dBc) | 31 | -66.06 | -68.54 | -73.92 | -63.22 | -69.65 |
+| THD, 250 kHz range (dBc) | 0 | -79.06 | -74.7 | -65.48 | -67.06 | -68.97 |
+| THD, 250 kHz range (dBc) | 31 | -76.15 | -72.67 | -67.65 | -70.57 | -69.43 |
+| least CMFB phase margin, both ranges (deg) | 0 | 73.86 | 77.06 | 76.75 | 71.75 | 71.25 |
+| least CMFB phase margin, both ranges (deg) | 31 | 74.68 | 78.17 | 78.2 | 72.24 | 71.89 |
 | least Vds - Vdsat, 1 MHz range (mV) | 0 | 107 | 116.1 | 109.8 | 105.5 | 98.6 |
 | least Vds - Vdsat, 1 MHz range (mV) | 31 | 59.18 | 60.23 | 21.46 | 89.77 | 55.5 |
-| output noise, 1 MHz range (uVrms) | 0 | 223.7 | 213.1 | 241.4 | 210.5 | 239 |
-| output noise, 1 MHz range (uVrms) | 31 | 229.7 | 218.8 | 247.5 | 215.4 | 244.9 |
+| output noise, 1 MHz range (uVrms) | 0 | 223.8 | 213.2 | 241.5 | 210.6 | 239.1 |
+| output noise, 1 MHz range (uVrms) | 31 | 229.7 | 218.9 | 247.6 | 215.5 | 245 |
 | power, 1 MHz range (uW) | 0 | 234.6 | 202.5 | 206.7 | 265.1 | 268.3 |
 | power, 1 MHz range (uW) | 31 | 342 | 292.8 | 299.6 | 386.7 | 390.9 |
 | largest Gm error, bias block's I0 (%) | 0 | 1.459 | 2.45 | 3.272 | 3.76 | 3.127 |

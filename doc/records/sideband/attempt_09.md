@@ -1,0 +1,13 @@
+# Supply sidebands, attempt 9
+
+The project row sideband holds the larger supply sideband of a 100 mV peak
+differential tone at 200 kHz with 10 mV of 100 kHz ripple on VDD, 1 MHz
+range, at -66 dBc or less (`signoff sim signoff/sassafras_biquad.toml
+sideband --corner C`). Attempts 4 to 13 each ran a copy of the cells of
+attempt 3 with one change.
+
+Change: attempts 7 and 8 together.
+
+Result: -68.3 dBc on the schematic at ss, 70 C; least cmfb_pm 63.1 degrees.
+
+Design notes: Supply sidebands on the extracted core.
