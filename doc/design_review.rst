@@ -157,9 +157,10 @@ the bench, row or test that now covers it, or the open item that will.
        about 6 %, inside the cutoff rows and outside the model's 3 %. The
        narrow units make the leg 15 % strong rather than 12 %, and fc moves
        by 7 % at tt.
-     - The bias-leg ``[[fault]]`` (``spec:model_fc``, 6.1 to 7.1 % at the
-       five corners) and the bias-leg record, where ``fc_1m``, ``fc_250k``
-       and ``function`` stay met at every corner under the patch.
+     - The bias-leg ``[[fault]]`` (``spec:model_fc``, 4.9 to 6.2 % at the
+       five corners in the bias-leg record) and that record, where
+       ``fc_1m``, ``fc_250k`` and ``function`` stay met at every corner
+       under the patch.
    * - 18
      - A cubic Gm term fitted over +-150 mV extrapolates past about 250 mV,
        where the correction pair leaves square law, so the model can't carry
@@ -250,10 +251,13 @@ the bench, row or test that now covers it, or the open item that will.
        1 MHz range holds only 9 fF of MIM.
      - blocks the trim
      - A current DAC on the bias turnaround trims the 1 MHz range by I0
-       over -24 to +22 %, and binary bank units of 1.4 % trim the 250 kHz
-       range, which keeps I0 at its code-16 value.
-     - The trim bench (``trim_fc``, ``trim_search``, ``trim_saturation``,
-       ``trim_thd``, ``trim_power``) at every corner, and the trim fault.
+       over -20.5 to +19.3 % of its code-16 value, and binary bank units of
+       1.2 % of the node trim the 250 kHz range, which keeps I0 at its
+       code-16 value.
+     - The trim bench (``trim_fc``, ``trim_search``) and the trim_coded
+       bench (``trim_saturation``, ``trim_thd``, and ``trim_power`` at tt)
+       at every corner, the trim-sweep record of every code's step, and the
+       trim fault.
    * - 27
      - A code found at 27 C and 1.8 V cannot follow temperature and supply,
        so a search at each corner's own conditions would claim an accuracy

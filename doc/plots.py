@@ -23,7 +23,8 @@ RANGES = (("1m", "1 MHz range"), ("250k", "250 kHz range"))
 SOURCES = ("model", "extracted")
 THD_COLUMNS = ["range", "amplitude_mv", "source", "thd_db"]
 
-TRANSISTORS = "extracted gm_cell in all four positions, bias and cap_bank as schematic"
+TRANSISTORS = ("extracted gm_cell in all four positions, the other blocks (bias, trim_dac, "
+               "cap_bank, ctrl, plate_tie, plate_bias, shifter) as schematic")
 SIZE = (6.4, 3.6)
 DPI = 100
 
@@ -201,28 +202,32 @@ def plot_thd(path, out):
 SPECTRA = (("one_tone", "one tone"), ("two_tone", "two tones"))
 
 
+# The model's THD on the 1 MHz range stays 2.6 to 4.2 dB from the transistors
+# (design notes, the model's THD on the 1 MHz range), so the datasheet's plot
+# shows the 250 kHz range alone; the long-spectra record keeps both ranges.
+SPECTRA_RANGE = ("250k", "250 kHz range")
+
+
 def plot_spectra(base, out):
-    figure, axes = plt.subplots(2, 2, figsize=(SIZE[0], SIZE[1] * 1.6), sharey=True)
-    for row, (kind, label) in enumerate(SPECTRA):
-        for column, (name, title) in enumerate(RANGES):
-            path = run_folder(base, "spectra", "tt") / f"{kind}_{name}" / "spectrum.npz"
-            if not path.exists():
-                raise PlotError(f"no spectrum {path}")
-            data = np.load(path)
-            frequency, magnitude = data["frequency"], data["magnitude"]
-            if len(frequency) != len(magnitude) or len(frequency) < 2 ** 14:
-                raise PlotError(f"{path}: {len(frequency)} bins, a 2^16-point record expected")
-            level = 20 * np.log10(np.maximum(magnitude, 1e-12) / np.sqrt(2))
-            axis = axes[row][column]
-            axis.plot(frequency[1:] / 1e3, level[1:], linewidth=0.4)
-            top = 5 * (1e6 if name == "1m" else 250e3)
-            axis.set_xlim(0, top / 1e3)
-            axis.set_title(f"{title}, {label}", fontsize=9)
-            axis.grid(True, alpha=0.3)
-            if row == 1:
-                axis.set_xlabel("frequency (kHz)")
-        axes[row][0].set_ylabel("dBV rms a bin")
-    axes[0][0].set_ylim(-160, 0)
+    name, title = SPECTRA_RANGE
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for column, (kind, label) in enumerate(SPECTRA):
+        path = run_folder(base, "spectra", "tt") / f"{kind}_{name}" / "spectrum.npz"
+        if not path.exists():
+            raise PlotError(f"no spectrum {path}")
+        data = np.load(path)
+        frequency, magnitude = data["frequency"], data["magnitude"]
+        if len(frequency) != len(magnitude) or len(frequency) < 2 ** 14:
+            raise PlotError(f"{path}: {len(frequency)} bins, a 2^16-point record expected")
+        level = 20 * np.log10(np.maximum(magnitude, 1e-12) / np.sqrt(2))
+        axis = axes[column]
+        axis.plot(frequency[1:] / 1e3, level[1:], linewidth=0.4)
+        axis.set_xlim(0, 5 * 250e3 / 1e3)
+        axis.set_title(f"{title}, {label}", fontsize=9)
+        axis.grid(True, alpha=0.3)
+        axis.set_xlabel("frequency (kHz)")
+    axes[0].set_ylabel("dBV rms a bin")
+    axes[0].set_ylim(-160, 0)
     return save(figure, out / "spectra.png")
 
 
@@ -283,13 +288,16 @@ def main(argv=None):
                 "the specification's 40 dB, which applies at 100 kHz (dotted). The least "
                 f"sample at 100 kHz reads {least_text}. Data from `{args.psrr_command}`."),
         caption(spectra_image, "Long output spectra",
-                "Differential output of the Verilog-A model at tt, 2^16 points a record, "
-                "coherent and without a window, for one tone of 100 mV peak differential "
-                "at fc/5 and for two such tones 12 bins apart around it. Devices are silent "
-                "in a transient, so the noise is a seeded source in series with INP, shaped "
-                "to the input-referred density of the model's own .noise. The model is "
-                "characterised on the extracted gm_cell. Data from "
-                f"`{args.spectra_command}`; the figures are in the long-spectra record."),
+                "Differential output of the Verilog-A model at tt on the 250 kHz range, "
+                "2^16 points a record, coherent and without a window, for one tone of "
+                "100 mV peak differential at fc/5 and for two such tones 12 bins apart "
+                "around it. Devices are silent in a transient, so the noise is a seeded "
+                "source in series with INP, shaped to the input-referred density of the "
+                "model's own .noise. The model is characterised on the extracted gm_cell. "
+                "The 1 MHz range is left out, because the model's THD there stays outside "
+                "3 dB of the transistors (THD-against-amplitude record). Data from "
+                f"`{args.spectra_command}`; the figures of both ranges are in the "
+                "long-spectra record."),
     ]
     if thd_error is None:
         sections.append(caption(

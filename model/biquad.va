@@ -1,4 +1,5 @@
-// sassafras-biquad: behavioural model of the filter, ports as cells/biquad.spice
+// sassafras-biquad: behavioural model of the running filter at trim code 16,
+// ports as cells/biquad.spice without PD and the trim pins T4 to T0
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -239,19 +239,24 @@ reads 58.9 dB in its worst sample at ss, 70 C over 200 samples (full
 `signoff run` on the schematic), so the stretch row's 50 dB holds at every
 corner.
 
-On the extracted core the 20 samples of `signoff run` read 51.4 dB at worst
-(ss_hot), and the 200-sample record at ss_hot reads 49.6 dB in one sample on
-the 1 MHz range. Every sample meets the specification's 40 dB, and one in 200
-misses the 50 dB stretch row there (the PSRR-under-mismatch record). ss_cold,
-whose 20 samples read 51.5 dB at worst, was not run with 200 samples.
+On the extracted core before the mirror-symmetric redraw, the 20 samples of
+`signoff run` read 51.4 dB at worst (ss_hot), and 200 samples at ss_hot read
+49.6 dB in one sample on the 1 MHz range. With the redrawn core, the trim at
+code 16 and the plate ties, the 20 samples of `signoff run` (commit ea6303c)
+read 53.7 dB at worst (ss_cold), and the PSRR-under-mismatch record (`make
+psrr-samples`) reads 52.5 dB in its least sample of 200 at ss_cold and
+62.7 dB at tt, so every sample meets both the specification's 40 dB and the
+50 dB stretch row. ss_hot was not run with 200 samples this time; its 20
+samples read 54.2 dB at worst.
 
 ## Offset and common mode under mismatch
 
 The mismatch record (`make mismatch`, 20 fixed-seed samples, extracted
-gm_cell) puts the differential output offset within 11.9 mV at tt (sigma
-6.8 mV) and 12.6 mV at ss, 70 C, so the record's own 10 mV bar is missed by
-a few samples at every corner. The common mode of the outputs moves further,
-between 37.7 mV below VCM and 41.4 mV above at tt (sigma 22 mV). The
+gm_cell, trim code 16) puts the differential output offset within 11.4 mV
+at tt (sigma 7.3 mV) and 12.0 mV at ss, 70 C, so the record's own 10 mV bar
+is missed by a few samples at every corner. The common mode of the outputs
+moves further, between 45.9 mV below VCM and 48.6 mV above at tt (sigma
+23 mV). The
 specification has no row on either. The CMFB sense pairs run at W/L = 1/12
 for the node 1 loop's margin, so their transconductance is low, and any
 mismatch between the output sources and the input pair's drain current
@@ -767,22 +772,29 @@ extracted core, code 16 reads as below against the figures before the trim.
 
 ### The trim search
 
-The trim bench (`python3 -m meas.trim`, a command bench) finds the code of
-each range by binary search on the ac deck at 27 C and 1.8 V for each
-corner's process and capacitor corner. It keeps one ngspice session for the
+The trim bench (`python3 -m meas.trim --mode held`, a command bench) finds
+the code of each range by binary search on the ac deck at 27 C and 1.8 V for
+each corner's process and capacitor corner. It keeps one ngspice session for the
 search, feeds it one step at a time through a pipe and moves the range and
 code pins with alter, so the kit loads once and a step takes under a second.
 The MSB-first search keeps the largest code that reads at or below the
 nominal cutoff and then takes the nearer of that code and the next. A
 second session at the corner's own temperature and supply holds those codes
-and measures the cutoff, the saturation margin of the 1 MHz range (0 and
-+-150 mV DC, as the sat bench), the power of the 1 MHz range (as the power
-bench) and THD at 100 mV peak and fc/5 (as the THD benches). A search that ends on code 0 or 31, whose codes do not bracket
-the nominal cutoff, or whose cutoff falls with the code counts in
-search_misses, which the row trim_search holds at 0.
+and measures the cutoff. A search that ends on code 0 or 31, whose codes do
+not bracket the nominal cutoff, or whose cutoff falls with the code counts
+in search_misses, which the row trim_search holds at 0.
 
-From `signoff sim signoff/sassafras_biquad.toml trim --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core:
+The trim_coded bench (`--mode coded`) runs the same search and then, at the
+corner's own temperature and supply and at the codes found, the saturation
+margin of the 1 MHz range (0 and +-150 mV DC, as the sat bench), the power
+of the 1 MHz range (as the power bench) and THD at 100 mV peak and fc/5 (as
+the THD benches). Its transients take about four times as long as the
+search, so they sit on a bench of their own, and the planted trim fault,
+which the search alone catches, reruns only the trim bench.
+
+From the trim and trim_coded benches of `signoff run
+signoff/sassafras_biquad.toml` (a clean clone of commit ea6303c), extracted
+core:
 
 | Corner | Code, 1 MHz / 250 kHz | Trimmed error, 1 MHz / 250 kHz | Held error, 1 MHz / 250 kHz | Least Vds - Vdsat | THD, 1 MHz / 250 kHz |
 |---|---|---|---|---|---|
@@ -793,8 +805,8 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core:
 | ff_hot | 12 / 1 | -0.08 / -0.25 % | -5.97 / -5.96 % | 98.6 mV | -70.9 / -68.5 dBc |
 
 The held code drifts by -9.7 % at ss_hot and +6.8 % at ff_cold, close to the
--9.4 % and +7.1 % that the cutoff-spread record predicts. One corner takes
-about 75 s on one core.
+-9.4 % and +7.1 % that the cutoff-spread record predicts. At tt the trim
+bench takes about 72 s on one core and the trim_coded bench about 5 min.
 
 ### End codes
 
@@ -842,13 +854,24 @@ row trim_power the code of a typical part.
 
 tests/faults/trim_msb_half.patch leaves bit 4 of the bank trim with 8 units
 a side in place of 16. Codes 0 to 15 then lose 8 units of the 250 kHz
-range capacitance, and a fast part can no longer reach 250 kHz. Applied to a
-copy of the project, `signoff sim signoff/sassafras_biquad.toml trim
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` read a trimmed error of
-+3.02 % at ff_cold and ff_hot (code 0 at 257.6 kHz), so trim_fc failed
-there, and trim_search failed too. The run did not crash and the other
-corners stayed met. The margin over the 3 % limit is small, since the MSB at
-half weight still reaches 8 of the 10.5 units that a fast part needs.
+range capacitance, and a fast part can no longer reach 250 kHz. In the
+faults of `signoff run signoff/sassafras_biquad.toml` (the clean clone of
+commit ea6303c), which rerun only the trim bench, the search ended on code
+0 at 268.1 kHz at ff_cold and ff_hot, a trimmed error of +7.25 %, so
+trim_fc failed there. The search also counted a miss at tt, where codes 15
+and 16 no longer bracket 250 kHz, and the 1 MHz range, which the bank bit
+does not move, stayed within 0.25 %.
+
+## The trim fault reran every transient of the trim
+
+The first trim bench ran the search and then, at the codes found, the
+saturation, THD and power figures, about 5 min a corner at tt. The planted
+trim fault reruns the bench of its row, so it cost the whole bench at every
+corner, and the faults, which run side by side, waited on it. The search
+and the held code now form the trim bench (`--mode held`, about 72 s at tt),
+and the figures at the codes run on the trim_coded bench (`--mode coded`),
+which repeats the search first. The fault, judged by trim_fc, reruns only
+the trim bench, and the faults of the whole run took 320 s.
 
 ## Bank switches of one size put a 2.1 % step at code 16
 
@@ -886,14 +909,16 @@ aside devices under xctrl, and those named XSW (the trim DAC's switches).
 ## Power at the typical part's trimmed code
 
 The power row holds the untrimmed code. A typical part trims the 1 MHz range
-above it, and the trim bench runs the power bench's transient at the code
-that it picks, which the project row trim_power holds to the
+above it, and the trim_coded bench runs the power bench's transient at the
+code that the search picks, which the project row trim_power holds to the
 specification's 300 uW at tt. The first trim read 301.3 uW there at code 23.
 With every trim bit on one shared bottom plate it read 298.9 uW at code 22,
 and with the DAC re-centred for the Gm error at code 0 (below) it read
 300.4 uW at code 19. With the bank's least step at 1.2 % of the node (below)
 it reads 296.9 uW at code 18 (`signoff sim signoff/sassafras_biquad.toml
-trim --corner tt`, extracted core).
+trim --corner tt` before the bench was split, and the trim_coded bench of
+`signoff run signoff/sassafras_biquad.toml` on commit ea6303c, extracted
+core).
 
 The power that reaches 1 MHz at tt follows the node capacitance, since Gm
 must follow C and I0 goes as Gm squared. Before the modes the untrimmed

@@ -4,17 +4,17 @@ Written by `make bias-leg`; do not edit. The patch tests/faults/bias_leg.patch i
 
 ## Every corner, with the patch
 
-Command: `env -C build/records/bias_leg/tree signoff sim signoff/sassafras_biquad.toml ac function model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out ../run` (exit 1)
+Command: `env -C build/records/bias_leg/tree signoff sim signoff/sassafras_biquad.toml ac function model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 7 --out ../run` (exit 1)
 
-    Not a sign-off. Schematic of bias, cap_bank; runs in /work/main/build/records/bias_leg/run/spec
-    row fc_250k, met on the schematic: 323.714 kHz (at least 162.5, at most 337.5) at ff_cold; 5 values from 211.36 to 323.71
-    row model_fc, missed on the schematic: 7.071 % (at most 3) at ss_cold; 10 values from 6.111 to 7.071, 10 outside
-    Not a sign-off. Schematic of bias, cap_bank; runs in /work/main/build/records/bias_leg/run/spec
+    Not a sign-off. Schematic of ctrl, bias, plate_bias, cap_bank, trim_dac and 1 more; runs in /work/main/build/records/bias_leg/run/spec
+    row fc_250k, met on the schematic: 331.35 kHz (at least 162.5, at most 337.5) at ff_cold; 5 values from 214.88 to 331.35
+    row model_fc, missed on the schematic: 6.181 % (at most 3) at ss_cold; 10 values from 4.864 to 6.181, 10 outside
+    Not a sign-off. Schematic of ctrl, bias, plate_bias, cap_bank, trim_dac and 1 more; runs in /work/main/build/records/bias_leg/run/spec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| in-band gain at fc/5 after power-up, both ranges, typical | at least -1, at most 1 | -0.20181 | dB | ss_hot | -0.20181 | -0.10272 | met on the schematic |
-| in-band gain at fc/5 after power-up, both ranges | at least -1, at most 1 | -0.20181 | dB | ss_hot | -0.20181 | -0.10272 | met on the schematic |
-| cutoff, 1 MHz range, untrimmed, within 35% of nominal | at least 650, at most 1350 | 1164.3 | kHz | ff_cold | 911.66 | 1164.3 | met on the schematic |
-| cutoff, 250 kHz range, untrimmed, within 35% of nominal | at least 162.5, at most 337.5 | 323.71 | kHz | ff_cold | 211.36 | 323.71 | met on the schematic |
-| cutoff of the Verilog-A biquad against the transistor filter at the same corner, both ranges | at most 3 | 7.071 | % | ss_cold | 6.111 | 7.071 | missed on the schematic |
+| in-band gain at fc/5 after power-up, both ranges, typical | at least -1, at most 1 | -0.20758 | dB | ss_hot | -0.20758 | -0.1039 | met on the schematic |
+| in-band gain at fc/5 after power-up, both ranges | at least -1, at most 1 | -0.20758 | dB | ss_hot | -0.20758 | -0.1039 | met on the schematic |
+| cutoff, 1 MHz range, untrimmed, within 35% of nominal | at least 650, at most 1350 | 1168.4 | kHz | ff_cold | 916.93 | 1168.4 | met on the schematic |
+| cutoff, 250 kHz range, untrimmed, within 35% of nominal | at least 162.5, at most 337.5 | 331.35 | kHz | ff_cold | 214.88 | 331.35 | met on the schematic |
+| cutoff of the Verilog-A biquad against the transistor filter at the same corner, both ranges | at most 3 | 6.181 | % | ss_cold | 4.864 | 6.181 | missed on the schematic |
