@@ -206,9 +206,18 @@ must be caught.
 The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 kit under
 $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), and
 `signoff`, the project's sign-off tool. `make test` runs it whole on every
-configuration in signoff/, and `bash .ci/run` took 3 min 55 s on 8 cores in a clean clone. The last line of
-each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means every failure is on the pending list.
+configuration in signoff/. The last line of each run is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the
+pending list.
+
+`bash .ci/run` took 20 min 55 s on 8 cores in a clean clone of commit
+7df21c3, with an empty HOME. Nearly all of it is the filter's sign-off:
+its spec rows took 851 s, the slowest of them the transients at five
+corners, and its five planted faults 315 s, run side by side, each on the
+one bench of its row. pytest took 24 s and signoff/gm_cell.toml about a
+minute. Its table of rows matched that of the results run above figure for
+figure. The records outside CI (`make mismatch`, `make psrr-samples` and the
+rest above) took from 1 to 17 minutes each with JOBS=7.
 
 ## Layout of the repository
 
