@@ -1,4 +1,5 @@
-"""Trim code search of both ranges at 27 C and 1.8 V, then the trimmed filter at its corner."""
+"""Trim code search of both ranges at 27 C and 1.8 V, then the trimmed filter at its corner:
+its cutoff (held), its saturation margin, power and THD (coded), or every code (sweep)."""
 
 import argparse
 import os
@@ -326,12 +327,8 @@ def deck(header, netlist, body):
     return "\n".join(lines + [body, ".end", ""])
 
 
-def search_codes(folder, header, netlist, body, ac_command, sessions):
+def search_codes(trim):
     """The search of both ranges in a session at the trim conditions."""
-    trim = Filter(folder / "search", "search",
-                  deck(rewrite_header(header, TRIM_TEMP, TRIM_VDD), netlist, body),
-                  TRIM_VDD, ac_command)
-    sessions.append(trim)
     searches = {}
     for band, (_, nominal, _) in RANGES.items():
         searches[band] = binary_search(lambda code, band=band: trim.cutoff(band, code, "search")[0],
@@ -346,7 +343,8 @@ def search_codes(folder, header, netlist, body, ac_command, sessions):
     return searches
 
 
-def sweep_codes(corner):
+def sweep_codes(corner, folder):
+    """Cutoff of every code of both ranges at the corner, also as folder/sweep.csv."""
     figures = []
     rows = ["range,code,fc_khz"]
     for band in RANGES:
@@ -355,7 +353,7 @@ def sweep_codes(corner):
             figures.append((f"fc_{band}_code{code}_khz", fc / 1e3))
             rows.append(f"{band},{code},{fc / 1e3:.6g}")
     corner.close()
-    (corner.session.folder.parent / "sweep.csv").write_text("\n".join(rows) + "\n")
+    (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
     return figures
 
 
@@ -402,21 +400,22 @@ def run(skip, mode):
     ac_command = control_line(bench, "ac")
     sessions = []
 
-    def corner(name):
-        session = Filter(folder / name, name, deck(header, netlist, body), vdd, ac_command)
-        sessions.append(session)
-        return session
+    def session(name, head, supply):
+        opened = Filter(folder / name, name, deck(head, netlist, body), supply, ac_command)
+        sessions.append(opened)
+        return opened
 
     try:
         if mode == "sweep":
-            return sweep_codes(corner("sweep"))
-        searches = search_codes(folder, header, netlist, body, ac_command, sessions)
+            return sweep_codes(session("sweep", header, vdd), folder)
+        searches = search_codes(session("search", rewrite_header(header, TRIM_TEMP, TRIM_VDD), TRIM_VDD))
+        corner = session("corner", header, vdd)
         if mode == "held":
-            return held_figures(corner("corner"), searches)
-        return coded_figures(corner("corner"), searches, skip)
+            return held_figures(corner, searches)
+        return coded_figures(corner, searches, skip)
     except BaseException:
-        for session in sessions:
-            session.kill()
+        for opened in sessions:
+            opened.kill()
         raise
 
 
