@@ -170,7 +170,7 @@ the command that made it.
 | Layout of the core | gm_cell drawn by layout/gm_cell.tcl from the kit's device generators, mirror-symmetric, with its power-down switches; the banks, the bias and the top are not drawn |
 | DRC, LVS, extraction | gm_cell clean and matched, capacitance extracted |
 | Extracted simulation | every locked row at five corners on the extracted gm_cell, all met; every project row met but the supply sidebands at ss_hot |
-| Verilog-A model | model/biquad.va, characterised at every corner on the extracted gm_cell; model_fc met; its THD on the 1 MHz range is 2.6 to 4.2 dB from the transistors, so the datasheet gives no long spectra of that range |
+| Verilog-A model | model/biquad.va, characterised at every corner on the extracted gm_cell; model_fc met; its THD on the 1 MHz range is 2.6 to 4.2 dB from the extracted core (THD-against-amplitude record at tt), so the datasheet gives no long spectra of that range |
 | Datasheet | doc/datasheet.md, with the plots and records under doc/ |
 
 signoff/pending lists every row and part that is not met or not built, with

@@ -169,7 +169,7 @@ which is device capacitance and the 2 pF load, a current DAC on the bias
 moves I0 by 1/76 of its code-16 value a code: 2.33, 2.93 and 3.49 uA a cell
 at codes 0, 16 and 31 at tt (design notes, cutoff trim).
 
-Every code of both ranges at each corner's own conditions (run W):
+Every code of both ranges at each corner's own conditions, extracted (run W):
 
 | Corner | 1 MHz range, code 0 / 16 / 31 | Step | 250 kHz range, code 0 / 16 / 31 | Step |
 |---|---|---|---|---|
@@ -186,7 +186,7 @@ The cutoff rises with every code at every corner, and no step exceeds 2 %.
 Cutoff against code at the five corners, extracted (run W).
 
 A part is trimmed once, at 27 C and 1.8 V, and keeps its code. The trim
-bench of run S searches the code of each range on each corner's process and
+bench of run S (extracted) searches the code of each range on each corner's process and
 capacitor corner at 27 C and 1.8 V, then holds it at the corner's own
 temperature and supply:
 
@@ -262,7 +262,7 @@ tie's conductance at LEVEL is under 20 nS, against the 0.5 uS of the cells'
 output conductance on node 1, so it moves neither Q nor the noise (design
 notes, switched plates on the 1 MHz range).
 
-The plate bench of run S starts the plates at 0 V, as a change back to
+The plate bench of run S (extracted) starts the plates at 0 V, as a change back to
 1 MHz leaves them, and runs 400 mV peak differential at 200 kHz (the
 output's full swing) and at 1 MHz (node 1's full swing). The lower of the
 two tones:
@@ -281,7 +281,7 @@ least 84 mV (the project row asks 50 mV). Under PD the keeper holds LEVEL
 above its running value, so a power-down of any length leaves the plates
 where they run.
 
-The range_change bench of run S starts on the 1 MHz range from its
+The range_change bench of run S (extracted) starts on the 1 MHz range from its
 operating point, raises RANGE at 5 us, and lowers it at 60 us with the
 plates of the 1 MHz range set to 0 V. Each figure is the time until the
 common mode of node 1 and of the output stays within 10 mV of its final
@@ -299,7 +299,7 @@ Soon after power-up the plates still sit near VCM, since they ride up with
 their nodes during the supply ramp and the ties bring them down only at
 their leakage. A change to 250 kHz 60 us after power-up then steps both
 nodes by 0.94 to 1.02 V and settles in 15.3 to 22.1 us (ss_hot), from the
-range-change record (run R). A system that changes range should hold off
+range-change record (run R, extracted). A system that changes range should hold off
 conversions for 25 us after either RANGE edge.
 
 ## Behavioural model
@@ -342,7 +342,9 @@ of the top.
 | Supply coupling between sides, rms (nA/V) | 4.9 | 9.2 | 7.4 | 4.5 | 3.5 |
 | Model cutoff error, 1 MHz / 250 kHz range (%) | 0.86 / 0.78 | 0.95 / 1.25 | 0.97 / 1.12 | 0.70 / 0.45 | 0.97 / 0.48 |
 
-All figures in this table come from the model bench in run S. The model
+All figures in this table come from the model bench in run S, fitted on
+the extracted gm_cell; the last row compares the model with the extracted
+filter. The model
 takes the transcapacitance's rise with the input but leaves out its value at
 0 V, a small-signal delay that the cutoff comparison was set without.
 
