@@ -4,7 +4,10 @@ BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shif
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := build/layout/gm_cell.mag
+# drawn leaves, one Magic Tcl script each in layout/, and the drawn top
+LEAVES  := $(sort $(basename $(notdir $(filter-out layout/biquad_core.tcl,$(wildcard layout/*.tcl)))))
+TOP     := $(if $(wildcard layout/biquad_core.tcl),build/layout/biquad_core.mag)
+LAYOUT  := $(LEAVES:%=build/layout/%.mag)
 MODEL   := build/model/biquad.osdi
 
 .PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends layout model plot plots
@@ -21,7 +24,7 @@ typical: layout model
 		tail -n +3 build/signoff/$(NAME).sim.$$bench/spec/table.md; \
 	done
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
 
 # pytest, the drawn core and the model, every configuration, then the open items
 test: pytest layout model
@@ -194,16 +197,22 @@ psrr-samples: $(LAYOUT)
 	if [ $$status -eq 0 ]; then cat $$base/yield.md; else sed 's/^/    /' $$base/yield.md; failed=1; fi >> $$out; \
 	finish
 
-# gm_cell into build/layout, rebuilt only when its script changes
-# Magic exits with status 0 even when the script fails, so the recipe checks for the cell it writes.
-layout: $(LAYOUT)
+# every drawn cell into build/layout, each rebuilt only when its script changes
+# Each script writes its cell and the kit's generated subcells, whose names
+# are hashes of their parameters, so scripts never overwrite one another's.
+# Magic exits with status 0 even when a script fails, so the recipe checks for
+# the cell it writes.
+layout: $(LAYOUT) $(TOP)
 
-$(LAYOUT): layout/gm_cell.tcl
-	rm -rf build/layout
-	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null > build/layout.log 2>&1
-	@test -f $@ || { grep -i -A8 error build/layout.log; exit 1; }
-	@grep "^gm_cell:" build/layout.log
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -f $@ || { grep -i -A8 error build/layout/$*.log; exit 1; }
+	@grep "^$*:" build/layout/$*.log
+
+# the top reads every leaf
+$(TOP): $(LAYOUT)
 
 # Verilog-A biquad, compiled for ngspice
 model: $(MODEL)
