@@ -1179,3 +1179,29 @@ the 1 MHz cutoff, since each long tie loads its plate with about 9 fF. The
 bank's least step is now 1.2 % of the node (5.64 um units on node 1, 7.77 um
 on node 2) with the shared plates and one tie a bit, and the largest step
 reads 1.93 % (ff_hot, `make trim-sweep`).
+
+## Floorplan of the macro
+
+The macro is one column of blocks on the differential axis. Every block is
+mirror-symmetric about that axis (or, for the bias blocks, carries no signal
+pair), so node 1 and node 2 see the same wiring on both sides. A pair of
+gm_cells side by side would break that, since no two of the four cells are
+each other's mirror image. Sizes before drawing, from the unit counts:
+
+| Block | Content | Estimate |
+|---|---|---|
+| ctrl, plate_bias | 14 inverter devices; 21 long PMOS and 25 NMOS units | 96 x 16 um |
+| bias | 58 NMOS units w=1 l=8, 20 PMOS units w=1 l=4, 30 switches | 96 x 32 um |
+| gm_cell x 4 | drawn, 81.84 x 81.46 um each | 82 x 326 um |
+| cap_bank1 | 10 units of 17.78 um, 62 of 5.64 um, 2 of 8.8 um: 5,300 um^2 of plates | 96 x 78 um |
+| cap_bank2 | 10 units of 24.45 um, 62 of 7.77 um, 2 of 2 um: 9,730 um^2 of plates | 96 x 130 um |
+
+From the top edge down, the column holds ctrl and plate_bias, the bias, gm1,
+gm4, gm3, gm2, cap_bank1 and cap_bank2. The four cells that share node 1 are
+neighbours and cap_bank1 sits right below the last of them, so node 1 stays
+on metal4 over the cells. Node 2 runs from gm2 and gm3 across cap_bank1 on
+metal5 to cap_bank2, and leaves at the bottom edge as OUTP and OUTN. The bank
+controls come down a channel at the column's side. With about 2 um between
+blocks and supply straps of 4 um a side, the box is about 110 x 600 um, or
+0.066 mm^2, inside the 0.08 mm^2 budget. MIM plates sit over no gm_cell,
+whose metal3 columns fill the cell.
