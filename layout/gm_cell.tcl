@@ -204,6 +204,8 @@ set rows {
 # Each column is mirrored, so a net of a pair gets its partner's column on
 # the other side and every other net gets two columns, one on each side. The
 # pairs that the quads put on both sides are listed with both their nets.
+# PDB sits on the axis as one pad on the short track of the hold switches,
+# which is where the level above reaches it.
 set columns {
     VSS      0.3
     VDD      1.2
@@ -212,26 +214,27 @@ set columns {
     tsp_drv  18.2
     gcsp     19.0
     gtsp     22.0
-    cord     25.3
-    sqd      26.1
-    IB       26.9
-    PD       27.7
-    vbn      28.5
-    tb       29.3
-    sense    30.1
-    CMO      30.9
-    CMI      31.7
-    VCM      32.5
-    tail     33.3
-    cs       34.1
-    csn      34.9
-    csp      35.7
-    tsn      36.5
-    tsp      37.3
-    INN      38.1
-    INP      38.9
-    OUTN     39.7
-    OUTP     40.5
+    cord     24.9
+    sqd      25.7
+    IB       26.5
+    PD       27.3
+    vbn      28.1
+    tb       28.9
+    sense    29.7
+    CMO      30.5
+    CMI      31.3
+    VCM      32.1
+    tail     32.9
+    cs       33.7
+    csn      34.5
+    csp      35.3
+    tsn      36.1
+    tsp      36.9
+    INN      37.7
+    INP      38.5
+    OUTN     39.3
+    OUTP     40.1
+    PDB      40.92
 }
 
 # probed inner nets
@@ -675,7 +678,9 @@ foreach net [array names column_x] {
         if {$stops eq ""} { error "column of $net meets no track" }
         set stops [lsort -real $stops]
         lappend column_span($net) [list $x [lindex $stops 0] [lindex $stops end]]
-        rect m3 [expr {$x - $half_column}] [expr {[lindex $stops 0] - 0.2}] [expr {$x + $half_column}] [expr {[lindex $stops end] + 0.2}]
+        # a column of one stop is a pad, lengthened to metal3's least area
+        set reach [expr {[lindex $stops end] - [lindex $stops 0] < 0.3 ? 0.35 : 0.2}]
+        rect m3 [expr {$x - $half_column}] [expr {[lindex $stops 0] - $reach}] [expr {$x + $half_column}] [expr {[lindex $stops end] + $reach}]
     }
 }
 set faults {}
