@@ -28,34 +28,35 @@ set p_top [expr {$p_bottom + $w}]
 set vdd_tap [expr {$p_top + 0.4}]
 set height [expr {$vdd_tap + 0.13 + 0.2}]
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+# a length in um, on the 5 nm grid, as Magic takes it
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
-proc via {layer x y half} {
+proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc via1 {x y} {
-    box [on_grid [expr {$x - 0.13}]]um [on_grid [expr {$y - 0.13}]]um [on_grid [expr {$x + 0.13}]]um [on_grid [expr {$y + 0.13}]]um
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
     sky130::via1_draw
 }
 
 # lower-left corner of the next generated device
 proc place {x y} {
-    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    box [um $x] [um $y] [um $x] [um $y]
 }
 
 # first metal of a tap strip up to a metal3 supply column
 proc supply_stack {x y} {
     via1 $x $y
-    via m2 $x $y 0.19
-    via via2 $x $y 0.14
+    square m2 $x $y 0.19
+    square via2 $x $y 0.14
 }
 
 load ctrl
@@ -91,18 +92,12 @@ foreach input $inputs {
 }
 
 # tap strips across the cell
-box [on_grid 0.32]um [on_grid [expr {$vss_tap - 0.13}]]um [on_grid [expr {$width - 0.32}]]um [on_grid [expr {$vss_tap + 0.13}]]um
+box [um 0.32] [um [expr {$vss_tap - 0.13}]] [um [expr {$width - 0.32}]] [um [expr {$vss_tap + 0.13}]]
 sky130::subconn_draw
 sky130::mcon_draw
-box [on_grid 0.32]um [on_grid [expr {$vdd_tap - 0.13}]]um [on_grid [expr {$width - 0.32}]]um [on_grid [expr {$vdd_tap + 0.13}]]um
-paint nsc
-box grow e 0.08um
-box grow w 0.08um
-paint li
-box grow e 0.04um
-box grow w 0.04um
-paint nsd
-box [on_grid 0.32]um [on_grid [expr {$vdd_tap - 0.13}]]um [on_grid [expr {$width - 0.32}]]um [on_grid [expr {$vdd_tap + 0.13}]]um
+foreach {layer grow} {nsd 0.12 li 0.08 nsc 0} {
+    rect $layer [expr {0.32 - $grow}] [expr {$vdd_tap - 0.13}] [expr {$width - 0.32 + $grow}] [expr {$vdd_tap + 0.13}]
+}
 sky130::mcon_draw
 rect nwell 0 $well_bottom $width $height
 
@@ -118,13 +113,13 @@ foreach {net inset y} [list VSS 0.3 $vss_tap VDD 1.2 $vdd_tap] {
 # port labels at the bottom edge
 foreach port $ports {
     lassign $pin($port) x layer
-    box [on_grid [expr {$x - 0.05}]]um 0um [on_grid [expr {$x + 0.05}]]um 0.1um
+    box [um [expr {$x - 0.05}]] 0um [um [expr {$x + 0.05}]] 0.1um
     label $port c $layer
 }
 
 # cell and devices out
 select top cell
-puts "ctrl: [on_grid $width] um by [on_grid $height] um"
+puts [format "ctrl: %.3f um by %.3f um" $width $height]
 file mkdir $out
 foreach cell [cellname list allcells] {
     if {$cell ne "(UNNAMED)"} {

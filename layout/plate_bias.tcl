@@ -14,7 +14,6 @@ set long 15
 set short 4
 set side 1.9
 set pitch_p [expr {$long + 0.29}]
-set pitch_n [expr {$short + 0.29}]
 set width [expr {2 * $side + $units_per_row * $pitch_p + 0.29}]
 
 set n_tap 0.4
@@ -34,17 +33,18 @@ set pad_low 0.16
 set pad_high 0.39
 set pad_inset 0.02
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+# a length in um, on the 5 nm grid, as Magic takes it
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
 proc square {x y half} {
-    box [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um [on_grid [expr {$x + $half}]]um [on_grid [expr {$y + $half}]]um
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
 }
 
 proc via1 {x y} {
@@ -68,8 +68,8 @@ proc stack {x y} {
 # one generated device, placed by its gate centre and diffusion bottom
 proc device {name model w l type cx bottom} {
     global skirt lift
-    box [on_grid [expr {$cx - $l / 2.0 - $skirt($type)}]]um [on_grid [expr {$bottom - $lift($type)}]]um \
-        [on_grid [expr {$cx - $l / 2.0 - $skirt($type)}]]um [on_grid [expr {$bottom - $lift($type)}]]um
+    box [um [expr {$cx - $l / 2.0 - $skirt($type)}]] [um [expr {$bottom - $lift($type)}]] \
+        [um [expr {$cx - $l / 2.0 - $skirt($type)}]] [um [expr {$bottom - $lift($type)}]]
     magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
 }
 
@@ -95,18 +95,13 @@ proc gate_line {x1 x2 top} {
 
 # tap strip from x1 to x2, of type psub (VSS) or nwell (VDD)
 proc tap {kind x1 x2 y} {
-    box [on_grid $x1]um [on_grid [expr {$y - 0.13}]]um [on_grid $x2]um [on_grid [expr {$y + 0.13}]]um
     if {$kind eq "psub"} {
+        box [um $x1] [um [expr {$y - 0.13}]] [um $x2] [um [expr {$y + 0.13}]]
         sky130::subconn_draw
     } else {
-        paint nsc
-        box grow e 0.08um
-        box grow w 0.08um
-        paint li
-        box grow e 0.04um
-        box grow w 0.04um
-        paint nsd
-        box [on_grid $x1]um [on_grid [expr {$y - 0.13}]]um [on_grid $x2]um [on_grid [expr {$y + 0.13}]]um
+        foreach {layer grow} {nsd 0.12 li 0.08 nsc 0} {
+            rect $layer [expr {$x1 - $grow}] [expr {$y - 0.13}] [expr {$x2 + $grow}] [expr {$y + 0.13}]
+        }
     }
     sky130::mcon_draw
 }
@@ -144,7 +139,7 @@ tap psub 0.32 [expr {$width - 0.32}] $n_tap
 set replica_x {}
 set x [expr {$side + 1.6}]
 for {set i 1} {$i <= 4} {incr i} {
-    box [on_grid $x]um [on_grid [expr {$replica_y - 0.54}]]um [on_grid $x]um [on_grid [expr {$replica_y - 0.54}]]um
+    box [um $x] [um [expr {$replica_y - 0.54}]] [um $x] [um [expr {$replica_y - 0.54}]]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt XMR$i w 5 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0
     rotate 90
     set cx [expr {$x + 2.785}]
@@ -163,7 +158,7 @@ rect m2 $replica_left [expr {$replica_y - 0.395 - 0.18}] $replica_right [expr {$
 # keeper, from the mixed row up, alternately leftwards and rightwards
 set names {}
 for {set k 1} {$k <= 20} {incr k} { lappend names XMK$k }
-set keeper_left [expr {$side}]
+set keeper_left $side
 set mixed_bottom [expr {$mixed_tap + 0.4}]
 set mixed_left [expr {$keeper_left + ($units_per_row - 3) * $pitch_p}]
 set mixed [chain {XMS XMK20 XMK19} sky130_fd_pr__pfet_01v8 0.42 $long p $mixed_left $mixed_bottom]
@@ -241,7 +236,7 @@ set pin(LEVEL) $level_x
 set pin(BIAS) $bias_x
 
 # n-wells of the keeper
-set height [on_grid [expr {$top_y + 0.25}]]
+set height [expr {round(($top_y + 0.25) * 200) / 200.0}]
 rect nwell 0 [expr {$first_keeper_tap - 0.31}] $width $height
 rect nwell [expr {$mixed_left - 0.45}] [expr {$mixed_tap - 0.31}] $width [expr {$first_keeper_tap - 0.31}]
 
@@ -262,13 +257,13 @@ stack [expr {$width - 1.2}] $mixed_tap
 
 # port labels at the bottom edge
 foreach port $ports {
-    box [on_grid [expr {$pin($port) - 0.05}]]um 0um [on_grid [expr {$pin($port) + 0.05}]]um 0.1um
+    box [um [expr {$pin($port) - 0.05}]] 0um [um [expr {$pin($port) + 0.05}]] 0.1um
     label $port c m3
 }
 
 # cell and devices out
 select top cell
-puts "plate_bias: [on_grid $width] um by $height um"
+puts [format "plate_bias: %.3f um by %.3f um" $width $height]
 file mkdir $out
 foreach cell [cellname list allcells] {
     if {$cell ne "(UNNAMED)"} {
