@@ -35,11 +35,12 @@ xdut vdd 0 inp inn outp outn vcm iref range pd vdd 0 0 0 0 biquad
 .ic v(xdut.xcore.xbank1.botp)=0 v(xdut.xcore.xbank1.botn)=0 v(xdut.xcore.xbank2.botp)=0 v(xdut.xcore.xbank2.botn)=0
 
 * The tone at fc/5 drives the output to its full swing, the tone at fc node 1.
-* The operating points at the end give the level and the plate bias's supply
-* current with PD low and high, which all flows through XMS, its channel and
-* its junctions.
+* The operating points at the end give the level with PD low and high. The
+* plate bias's own supply current is left to the bench of
+* signoff/plate_bias.toml, since the devices of an extracted cell carry no
+* names to probe.
 .control
-save @m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[ibs] xdut.xcore.xbank1.botp xdut.xcore.xbank1.botn xdut.xcore.xbank2.botp xdut.xcore.xbank2.botn xdut.xcore.plate_level
+save xdut.xcore.xbank1.botp xdut.xcore.xbank1.botn xdut.xcore.xbank2.botp xdut.xcore.xbank2.botn xdut.xcore.plate_level
 tran 50n 80u
 write plate_200k.raw v(xdut.xcore.xbank1.botp) v(xdut.xcore.xbank1.botn) v(xdut.xcore.xbank2.botp) v(xdut.xcore.xbank2.botn) v(xdut.xcore.plate_level)
 
@@ -50,16 +51,12 @@ write plate_1m.raw v(xdut.xcore.xbank1.botp) v(xdut.xcore.xbank1.botn) v(xdut.xc
 
 op
 let plate_level_mv = v(xdut.xcore.plate_level) * 1e3
-let plate_supply_ua = ((abs(@m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[ibs])) + (abs(@m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[ibs]))) * 1e6
 echo "plate_level_mv = $&plate_level_mv"
-echo "plate_supply_ua = $&plate_supply_ua"
 
 alterparam pd_high=1
 reset
 op
-let plate_off_na = ((abs(@m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xdut.xcore.xplate.xms.msky130_fd_pr__pfet_01v8[ibs])) + (abs(@m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xdut.xcore.xplate.xmk1.msky130_fd_pr__pfet_01v8[ibs]))) * 1e9
 let plate_level_off_mv = v(xdut.xcore.plate_level) * 1e3
-echo "plate_off_na = $&plate_off_na"
 echo "plate_level_off_mv = $&plate_level_off_mv"
 .endc
 
