@@ -288,28 +288,31 @@ for {set row 0} {$row < $rowcount} {incr row} {
 set height [on_grid [expr {max($y, $height_top) + 0.3}]]
 
 # reference switch: its own n-well and a body tap joined to its source
-lassign $isolated rs_x rs_bottom rs_w
-set rs_tap [expr {$rs_x + 0.375 + $overhang + 0.4 + 0.13}]
-set well_left [expr {$rs_x - 0.375 - $overhang - 0.18}]
-rect nwell $well_left [expr {$rs_bottom - $lift(p)}] [expr {$rs_tap + 0.13 + 0.3}] [expr {$rs_bottom + $rs_w + $crown(p)}]
-box [on_grid [expr {$rs_tap - 0.13}]]um [on_grid [expr {$rs_bottom + 1.0}]]um [on_grid [expr {$rs_tap + 0.13}]]um [on_grid [expr {$rs_bottom + $rs_w - 1.0}]]um
-paint nsc
-box grow n 0.08um
-box grow s 0.08um
-paint li
-box grow n 0.04um
-box grow s 0.04um
-paint nsd
-box [on_grid [expr {$rs_tap - 0.13}]]um [on_grid [expr {$rs_bottom + 1.0}]]um [on_grid [expr {$rs_tap + 0.13}]]um [on_grid [expr {$rs_bottom + $rs_w - 1.0}]]um
-sky130::mcon_draw vert
-rect m1 [expr {$rs_x + 0.405}] [expr {$rs_bottom + 3.8}] [expr {$rs_tap + 0.13}] [expr {$rs_bottom + 4.2}]
+set well_right [expr {$width - 0.4}]
+if {[info exists isolated]} {
+    lassign $isolated rs_x rs_bottom rs_w
+    set rs_tap [expr {$rs_x + 0.375 + $overhang + 0.4 + 0.13}]
+    set well_left [expr {$rs_x - 0.375 - $overhang - 0.18}]
+    rect nwell $well_left [expr {$rs_bottom - $lift(p)}] [expr {$rs_tap + 0.13 + 0.3}] [expr {$rs_bottom + $rs_w + $crown(p)}]
+    box [on_grid [expr {$rs_tap - 0.13}]]um [on_grid [expr {$rs_bottom + 1.0}]]um [on_grid [expr {$rs_tap + 0.13}]]um [on_grid [expr {$rs_bottom + $rs_w - 1.0}]]um
+    paint nsc
+    box grow n 0.08um
+    box grow s 0.08um
+    paint li
+    box grow n 0.04um
+    box grow s 0.04um
+    paint nsd
+    box [on_grid [expr {$rs_tap - 0.13}]]um [on_grid [expr {$rs_bottom + 1.0}]]um [on_grid [expr {$rs_tap + 0.13}]]um [on_grid [expr {$rs_bottom + $rs_w - 1.0}]]um
+    sky130::mcon_draw vert
+    rect m1 [expr {$rs_x + 0.405}] [expr {$rs_bottom + 3.8}] [expr {$rs_tap + 0.13}] [expr {$rs_bottom + 4.2}]
+    set well_right [expr {$well_left - $well_space}]
+}
 
 # n-well of the PMOS rows, short of the reference switch's well
 set p_rows {}
 for {set row 0} {$row < $rowcount} {incr row} {
     if {$row_type($row) eq "p"} { lappend p_rows $row }
 }
-set well_right [expr {$well_left - $well_space}]
 foreach row $p_rows {
     foreach unit $row_units($row) {
         lassign $unit token kind cx

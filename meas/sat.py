@@ -24,6 +24,59 @@ class ListingError(Exception):
     pass
 
 
+# A device model from the kit, as the last part of a listed name ends.
+KIT_MODEL = re.compile(r"\.msky130_fd_pr__(\w+)$")
+
+# sizes agree within this fraction, as LVS matches them
+SIZE_TOLERANCE = 0.01
+
+
+@dataclass(frozen=True)
+class Pattern:
+    """A --skip text: a name fragment, or SCOPE:MODEL:W:L with W and L in um.
+
+    Extraction renumbers the devices of a drawn block, so a switch keeps only
+    the block it sits in, its model and its size. The sized form sets aside a
+    device whose name contains SCOPE and whose model and size are MODEL, W
+    and L, which needs w and l in the listing.
+    """
+    text: str
+    model: str = ""
+    w: float = 0.0
+    l: float = 0.0
+
+    @classmethod
+    def read(cls, text):
+        parts = text.split(":")
+        if len(parts) == 1:
+            return cls(text.lower())
+        if len(parts) != 4 or not parts[0] or not parts[1]:
+            raise ListingError(f"--skip {text!r}: expected a name fragment or SCOPE:MODEL:W:L")
+        try:
+            w, l = float(parts[2]), float(parts[3])
+        except ValueError:
+            raise ListingError(f"--skip {text!r}: W and L must be numbers in um") from None
+        if not (w > 0 and l > 0):
+            raise ListingError(f"--skip {text!r}: W and L must be positive")
+        return cls(parts[0].lower(), parts[1].lower(), w, l)
+
+    def matches(self, device):
+        if self.text not in device.name:
+            return False
+        if not self.model:
+            return True
+        model = KIT_MODEL.search(device.name)
+        if not model or model.group(1) != self.model:
+            return False
+        missing = [key for key in ("w", "l") if key not in device.values]
+        if missing:
+            raise ListingError(f"{device.name} lists no {' or '.join(missing)}, which --skip "
+                               f"{self.text}:{self.model}:{self.w:g}:{self.l:g} needs "
+                               "(show m : ... w l)")
+        return all(math.isclose(device.values[key] * 1e6, want, rel_tol=SIZE_TOLERANCE)
+                   for key, want in (("w", self.w), ("l", self.l)))
+
+
 @dataclass
 class Device:
     name: str
@@ -98,13 +151,14 @@ def parse(text, source="listing"):
 def select(devices, under="m.xdut.", skip=()):
     """Devices whose name starts with `under`, less those set aside.
 
-    Returns the kept devices and the number set aside by name (any `skip`
-    text in the name) and as MOS capacitors or dummies (a drain tied to its
-    own source). An extracted dummy reads a few 1e-16 V and 1e-26 A rather
-    than zero, so anything under TIED_VDS and TIED_ID counts as tied.
+    Returns the kept devices and the number set aside by a `skip` pattern
+    (see Pattern) and as MOS capacitors or dummies (a drain tied to its own
+    source). An extracted dummy reads a few 1e-16 V and 1e-26 A rather than
+    zero, so anything under TIED_VDS and TIED_ID counts as tied.
     """
+    patterns = [s if isinstance(s, Pattern) else Pattern.read(s) for s in skip]
     chosen = [d for d in devices if d.name.startswith(under.lower())]
-    named = [d for d in chosen if any(s.lower() in d.name for s in skip)]
+    named = [d for d in chosen if any(p.matches(d) for p in patterns)]
     rest = [d for d in chosen if d not in named]
     tied = [d for d in rest
             if abs(d.values["vds"]) < TIED_VDS and abs(d.values["id"]) < TIED_ID]
@@ -124,7 +178,9 @@ def main(argv=None):
     parser.add_argument("--under", default="m.xdut.",
                         help="judge only devices whose name starts so (default: m.xdut.)")
     parser.add_argument("--skip", action="append", default=[],
-                        help="set aside devices whose name contains this text (repeatable)")
+                        help="set aside devices whose name contains this text, or, as "
+                             "SCOPE:MODEL:W:L (um), those under SCOPE of that model and size, "
+                             "which survive extraction (repeatable)")
     args = parser.parse_args(argv)
 
     # read and judge every listing before printing a figure
@@ -148,7 +204,7 @@ def main(argv=None):
         print(f"margin_mv = {device.margin * 1e3:.2f}")
         print(f"# worst device in {path}: {device.name}, vds {device.values['vds']:.4f} V, "
               f"vdsat {device.values['vdsat']:.4f} V")
-        print(f"# {count} devices judged, {named} set aside by name, {tied} with drain on source")
+        print(f"# {count} devices judged, {named} set aside by name or size, {tied} with drain on source")
     return 0
 
 

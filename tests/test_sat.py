@@ -115,3 +115,56 @@ def test_an_off_device_with_leakage_is_kept():
                         values={"vds": 0.4, "vdsat": 0.05, "vgs": 0.0, "id": 1e-12})
     kept, _, tied = sat.select([device])
     assert (kept, tied) == ([device], 0)
+
+
+# switches set aside by block, model and size, which survive extraction
+
+def names(devices):
+    return sorted(d.name.split(".")[-2] for d in devices)
+
+
+def test_a_sized_pattern_sets_aside_schematic_and_extracted_switches():
+    kept, named, _ = sat.select(load("sized.txt"), "m.xdut.", [".xbias.:nfet_01v8:1:1"])
+    assert named == 2
+    assert names(kept) == ["x18", "x19", "x20", "x40"]
+
+
+def test_a_sized_pattern_keeps_the_model_apart_from_its_lvt_twin():
+    kept, named, _ = sat.select(load("sized.txt"), "m.xdut.", [".xbias.:pfet_01v8_lvt:8:0.75"])
+    assert named == 1
+    assert "x19" not in names(kept) and "x20" in names(kept)
+
+
+def test_sizes_agree_within_one_percent():
+    _, named, _ = sat.select(load("sized.txt"), "m.xdut.", [".xbias.:pfet_01v8:8:0.75"])
+    assert named == 1
+    _, named, _ = sat.select(load("sized.txt"), "m.xdut.", [".xbias.:nfet_01v8:1.25:8"])
+    assert named == 0
+
+
+def test_name_and_sized_patterns_combine():
+    kept, named, _ = sat.select(load("sized.txt"), "m.xdut.",
+                                [".xgm1.", ".xbias.:nfet_01v8:1:1"])
+    assert named == 3
+    assert names(kept) == ["x18", "x19", "x20"]
+
+
+def test_a_sized_pattern_needs_sizes_in_the_listing():
+    with pytest.raises(sat.ListingError, match="lists no w"):
+        sat.select(load("bench_and_switch.txt"), "m.xdut.", [".xbias.:nfet_01v8:1:8"])
+
+
+@pytest.mark.parametrize("text", [".xbias.:nfet_01v8:1", ":nfet_01v8:1:1", ".xbias.:nfet_01v8:w:1",
+                                  ".xbias.:nfet_01v8:0:1"])
+def test_a_malformed_sized_pattern_is_refused(text):
+    with pytest.raises(sat.ListingError):
+        sat.Pattern.read(text)
+
+
+def test_cli_counts_the_sized_switches_and_fails_without_sizes():
+    result = run_cli("sized.txt", "--skip", ".xbias.:nfet_01v8:1:1")
+    assert result.returncode == 0, result.stderr
+    assert "2 set aside by name or size" in result.stdout
+    result = run_cli("bench_and_switch.txt", "--skip", ".xbias.:nfet_01v8:1:8")
+    assert result.returncode != 0
+    assert "margin_mv" not in result.stdout
