@@ -344,7 +344,9 @@ for {set row 0} {$row < $rowcount} {incr row} {
         box 0.9um [on_grid [expr {$yt - 0.13}]]um [on_grid $right]um [on_grid [expr {$yt + 0.13}]]um
         sky130::mcon_draw
         set stacks 1.2
-        if {$row == [lindex $p_rows 0]} {
+        if {![info exists isolated]} {
+            lappend stacks [expr {$width - 1.2}]
+        } elseif {$row == [lindex $p_rows 0]} {
             set x [expr {$right - 0.2}]
             square via1 $x $yt 0.13
             rect m2 [expr {$x - 0.2}] [expr {$yt - 0.16}] [expr {$width - 1.0}] [expr {$yt + 0.16}]
