@@ -11,3 +11,11 @@
    where its own n-well reaches up beside the PMOS rows, and the lowest PMOS
    tap strip reaches the right VDD column on metal2 across it. The cell went
    from 60.9 to 54.0 um high.
+3. **The sat benches judged the extracted switches.** The benches set the
+   reference switch and the DAC switches aside by name (.xbias.xmrs. and
+   .xsw), and the extraction renumbers them, so the sat bench at tt read
+   -774 mV on an off DAC switch. meas.sat now also takes SCOPE:MODEL:W:L,
+   which sets aside the devices under SCOPE of that model and size, and the
+   benches list w and l beside the operating point. At tt the extracted
+   filter then sets aside the same 426 devices as the schematic and reads
+   the same 107.03 and 96.30 mV.
