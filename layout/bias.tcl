@@ -1,16 +1,16 @@
 # bias: reference, turnaround, output legs and cutoff trim DAC, from the kit's device generators
 
-set out build/layout
+set folder build/layout
 
-# device kinds: model, w, l
+# device kinds: kit model, w, l
 set kinds {
-    unit    nfet 1   8
-    punit   plvt 1   4
-    switch  nfet 1   1
-    npull   nfet 0.5 0.5
-    ppull   pfet 0.5 0.5
-    header  pfet 1   0.5
-    refsw   plvt 8   0.75
+    unit    nfet_01v8      1   8
+    punit   pfet_01v8_lvt  1   4
+    switch  nfet_01v8      1   1
+    npull   nfet_01v8      0.5 0.5
+    ppull   pfet_01v8      0.5 0.5
+    header  pfet_01v8      1   0.5
+    refsw   pfet_01v8_lvt  8   0.75
 }
 
 # groups: token, kind, units, drain, gate, source
@@ -73,43 +73,62 @@ set rows {
 }
 
 set ports {VDD VSS PIN IB1 IB2 IB3 IB4 PD PDB RANGE RANGEB T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B}
-set models {
-    nfet sky130_fd_pr__nfet_01v8
-    pfet sky130_fd_pr__pfet_01v8
-    plvt sky130_fd_pr__pfet_01v8_lvt
-}
-set rail(n) VSS
-set rail(p) VDD
+array set rail {n VSS p VDD}
 
 # generator geometry: diffusion beyond the gate in x, bbox beyond the
 # diffusion in x and below it, bbox above the diffusion
 set overhang 0.29
-set side(n) 0.0
-set side(p) 0.18
-set lift(n) 0.13
-set lift(p) 0.31
-set crown(n) 0.44
-set crown(p) 0.5
+array set side {n 0.0 p 0.18}
+array set lift {n 0.13 p 0.31}
+array set crown {n 0.44 p 0.5}
 
 # spacing
 set diff_space 0.27
 set edge 1.6
-set pitch 0.5
-set track_space 0.3
+set track_pitch 0.5
+set track_gap 0.3
 set column_pitch 0.8
 set well_space 1.27
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+# on the 5 nm grid, as a number and as a box coordinate
+proc grid_point {value} {
+    return [expr {round($value * 200) / 200.0}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+proc um {value} {
+    return "[format %.3f [grid_point $value]]um"
+}
+
+proc layer_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc centred {layer x y half {tall ""}} {
+    if {$tall eq ""} { set tall $half }
+    layer_box $layer [expr {$x - $half}] [expr {$y - $tall}] [expr {$x + $half}] [expr {$y + $tall}]
+}
+
+# drain and source strips of the generator, either side of the gate
+proc strip_offset {l} {
+    return [expr {$l / 2.0 + 0.145}]
+}
+
+# a supply tap tied up to its metal3 column
+proc supply_stack {x y} {
+    centred via1 $x $y 0.13
+    centred m2 $x $y 0.19
+    centred via2 $x $y 0.14
+}
+
+# whether a span keeps the gap to every interval already on a track
+proc fits {intervals span gap} {
+    lassign $span x1 x2
+    foreach held $intervals {
+        lassign $held h1 h2
+        if {$x1 < $h2 + $gap && $h1 < $x2 + $gap} { return 0 }
+    }
+    return 1
 }
 
 load bias
@@ -123,319 +142,280 @@ foreach {token kind count drain gate source} $groups {
     set left($token) $count
     set group($token) [list $kind $drain $gate $source]
 }
+proc polarity {model} {
+    return [expr {[string match n* $model] ? "n" : "p"}]
+}
 
 # placement in x, rows left-aligned so that the unit columns line up
 set width 0.0
 set dummies 0
-set row 0
+set all_rows {}
 foreach {dummy tokens} $rows {
-    set type [string index [lindex $size($dummy) 0] 0]
-    set type [expr {$type eq "n" ? "n" : "p"}]
+    set row [llength $all_rows]
+    lappend all_rows $row
+    set kind_of_row($row) [polarity [lindex $size($dummy) 0]]
     set x $edge
-    set units {}
+    set placed_units {}
     foreach token $tokens {
-        if {[string index $token 0] eq "+"} {
+        if {[string match +* $token]} {
             set x [expr {$x + $token}]
             continue
         }
         if {$token eq "x"} {
             incr dummies
+            set supply $rail($kind_of_row($row))
             set kind $dummy
-            set nets [list $rail($type) $rail($type) $rail($type)]
+            set nets [list $supply $supply $supply]
         } else {
-            if {$left($token) == 0} { error "row $row: no unit of $token left" }
-            incr left($token) -1
+            if {[incr left($token) -1] < 0} { error "row $row: no unit of $token left" }
             lassign $group($token) kind drain gate source
             set nets [list $drain $gate $source]
         }
-        lassign $size($kind) model w l
-        set half [expr {$l / 2.0 + $overhang}]
-        lappend units [list $token $kind [expr {$x + $half}] $nets]
-        set x [expr {$x + 2 * $half + $diff_space}]
+        set reach [expr {[lindex $size($kind) 2] / 2.0 + $overhang}]
+        lappend placed_units [list $token $kind [expr {$x + $reach}] $nets]
+        set x [expr {$x + 2 * $reach + $diff_space}]
     }
-    set row_type($row) $type
-    set row_units($row) $units
+    set row_units($row) $placed_units
     set width [expr {max($width, $x - $diff_space)}]
-    incr row
 }
-set rowcount $row
-set width [on_grid [expr {$width + $edge}]]
+set width [grid_point [expr {$width + $edge}]]
 foreach token [array names left] {
     if {$left($token) != 0} { error "$token: $left($token) units not placed" }
 }
 
-# terminals: net, x and kind (sd or gate), drain on the left
-for {set row 0} {$row < $rowcount} {incr row} {
-    set terminals($row) {}
+# terminals of each row: net, x, drain/source or gate, gate length
+foreach row $all_rows {
+    set pins($row) {}
     foreach unit $row_units($row) {
-        lassign $unit token kind cx nets
-        lassign $nets drain gate source
+        lassign $unit name kind cx nets
         set l [lindex $size($kind) 2]
-        set reach [expr {$l / 2.0 + 0.145}]
-        lappend terminals($row) [list $drain [expr {$cx - $reach}] sd $l] \
-            [list $gate $cx gate $l] [list $source [expr {$cx + $reach}] sd $l]
+        set offset [strip_offset $l]
+        foreach net $nets dx [list [expr {-$offset}] 0 $offset] part {sd gate sd} {
+            lappend pins($row) [list $net [expr {$cx + $dx}] $part $l]
+        }
     }
 }
 
 # metal3 columns: every port and every net of more than one row
 # Each takes the free place on the column grid nearest the mean of its
 # terminals, so its tracks stay short.
-foreach row [lsort -integer [array names terminals]] {
-    foreach terminal $terminals($row) {
-        lassign $terminal net x
-        if {$net eq $rail($row_type($row))} continue
-        lappend net_x($net) $x
-        lappend net_rows($net) $row
+foreach row $all_rows {
+    foreach pin $pins($row) {
+        lassign $pin net x
+        if {$net ne $rail($kind_of_row($row))} {
+            lappend pin_x($net) $x
+            lappend pin_rows($net) $row
+        }
     }
 }
 set wanted {}
-foreach net [array names net_x] {
-    set rows_of($net) [lsort -unique -integer $net_rows($net)]
+foreach net [array names pin_x] {
+    set rows_of($net) [lsort -unique -integer $pin_rows($net)]
     if {[llength $rows_of($net)] > 1 || $net in $ports} {
-        set mean [expr {[tcl::mathop::+ {*}$net_x($net)] / [llength $net_x($net)]}]
-        lappend wanted [list $net $mean]
+        lappend wanted [list $net [expr {[tcl::mathop::+ {*}$pin_x($net)] / [llength $pin_x($net)]}]]
     }
 }
 set first_slot [expr {$edge + 0.4}]
-set slots [expr {int(($width - 2 * $first_slot) / $column_pitch) + 1}]
+set slots {}
+for {set x $first_slot} {$x <= $width - $first_slot + 1e-6} {set x [expr {$x + $column_pitch}]} {
+    lappend slots [grid_point $x]
+}
 foreach entry [lsort -real -index 1 $wanted] {
     lassign $entry net mean
-    set best ""
-    for {set k 0} {$k < $slots} {incr k} {
-        if {[info exists taken($k)]} continue
-        set distance [expr {abs($first_slot + $k * $column_pitch - $mean)}]
-        if {$best eq "" || $distance < $best_distance} {
-            set best $k
-            set best_distance $distance
-        }
-    }
-    set taken($best) $net
-    set column_x($net) [on_grid [expr {$first_slot + $best * $column_pitch}]]
+    set nearest [lindex [lsort -real -index 1 [lmap slot $slots {list $slot [expr {abs($slot - $mean)}]}]] 0 0]
+    set column_x($net) $nearest
+    set slots [lsearch -all -inline -not -exact $slots $nearest]
 }
 
 # metal2 tracks, numbered from the top of each row's band
 # The gate of a short device takes the top track, so that its drain and
 # source drops pass beside the gate drop and not beside its via.
-for {set row 0} {$row < $rowcount} {incr row} {
-    array unset spread
-    array unset first
-    foreach terminal $terminals($row) {
-        lassign $terminal net x kind l
-        if {$net eq $rail($row_type($row))} continue
-        lappend spread($net) $x
-        if {$kind eq "gate" && $l < 0.7} { set first($net) 1 }
+foreach row $all_rows {
+    array unset extent
+    array unset short
+    foreach pin $pins($row) {
+        lassign $pin net x part l
+        if {$net eq $rail($kind_of_row($row))} continue
+        lappend extent($net) $x
+        if {$part eq "gate" && $l < 0.7} { set short($net) 1 }
     }
-    set order {}
-    foreach net [array names spread] {
-        if {[info exists column_x($net)]} { lappend spread($net) $column_x($net) }
-        set xs [lsort -real $spread($net)]
-        set span($row,$net) [list [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
-        lappend order [list [expr {[info exists first($net)] ? 0 : 1}] [lindex $xs 0] $net]
+    set queue {}
+    foreach net [array names extent] {
+        if {[info exists column_x($net)]} { lappend extent($net) $column_x($net) }
+        set low [tcl::mathfunc::min {*}$extent($net)]
+        set span($row,$net) [list [expr {$low - 0.2}] [expr {[tcl::mathfunc::max {*}$extent($net)] + 0.2}]]
+        lappend queue [list [expr {![info exists short($net)]}] $low $net]
     }
-    set used {}
-    foreach entry [lsort -integer -index 0 [lsort -real -index 1 $order]] {
+    set levels {}
+    foreach entry [lsort -integer -index 0 [lsort -real -index 1 $queue]] {
         set net [lindex $entry 2]
-        lassign $span($row,$net) x1 x2
-        set index 0
-        while 1 {
-            set free 1
-            foreach interval [lindex $used $index] {
-                lassign $interval t1 t2
-                if {$x1 < $t2 + $track_space && $t1 < $x2 + $track_space} { set free 0 }
-            }
-            if {$free} break
-            incr index
-        }
-        while {[llength $used] <= $index} { lappend used {} }
-        lset used $index [concat [lindex $used $index] [list [list $x1 $x2]]]
-        set track($row,$net) $index
+        set level 0
+        while {![fits [lindex $levels $level] $span($row,$net) $track_gap]} { incr level }
+        while {[llength $levels] <= $level} { lappend levels {} }
+        lset levels $level [linsert [lindex $levels $level] end $span($row,$net)]
+        set track($row,$net) $level
     }
-    set tracks($row) [llength $used]
+    set track_count($row) [llength $levels]
 }
 
-# rows upwards: tap strip, track band, devices
+# rows from the bottom: tap strip, track band, devices
+# The units of a row share the bottom of their diffusion, and the reference
+# switch stands up out of its row.
 set y 0.0
-for {set row 0} {$row < $rowcount} {incr row} {
-    set type $row_type($row)
-    if {$row > 0 && $type eq "p" && $row_type([expr {$row - 1}]) eq "n"} {
+set previous ""
+foreach row $all_rows {
+    set polarity $kind_of_row($row)
+    if {$previous eq "n" && $polarity eq "p"} {
         set y [expr {$y + 0.3}]
-        set well_bottom [expr {$y + 0.3 - 0.36}]
+        set well_bottom [expr {$y - 0.06}]
     }
+    set previous $polarity
     set tap_y($row) [expr {$y + 0.3}]
-    set band_top [expr {$tap_y($row) + 0.55 + max($tracks($row) - 1, 0) * $pitch}]
+    set band_top [expr {$tap_y($row) + 0.55 + max($track_count($row) - 1, 0) * $track_pitch}]
     foreach key [array names track $row,*] {
-        set track_y($key) [expr {$band_top - $track($key) * $pitch}]
+        set track_y($key) [expr {$band_top - $track($key) * $track_pitch}]
     }
-    set bottom($row) [on_grid [expr {$band_top + 0.45}]]
-    set top $bottom($row)
+    set base($row) [grid_point [expr {$band_top + 0.45}]]
+    set top $base($row)
     foreach unit $row_units($row) {
-        lassign $unit token kind cx nets
+        lassign $unit name kind cx
         lassign $size($kind) model w l
-        set own [string index $model 0]
-        set diffusion $bottom($row)
-        if {$kind eq "refsw"} { set isolated [list $cx $diffusion $w] }
-        set unit_bottom($row,$cx) $diffusion
-        set x0 [expr {$cx - $l / 2.0 - $overhang - $side($own)}]
-        box [on_grid $x0]um [on_grid [expr {$diffusion - $lift($own)}]]um [on_grid $x0]um [on_grid [expr {$diffusion - $lift($own)}]]um
-        magic::gencell sky130::[dict get $models $model] bias_[incr placed] w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
-        set unit_top [expr {$diffusion + $w + $crown($own)}]
+        set own [polarity $model]
+        if {$kind eq "refsw"} { set isolated [list $cx $base($row) $w] }
+        set corner_x [expr {$cx - $l / 2.0 - $overhang - $side($own)}]
+        set corner_y [expr {$base($row) - $lift($own)}]
+        box [um $corner_x] [um $corner_y] [um $corner_x] [um $corner_y]
+        magic::gencell sky130::sky130_fd_pr__$model bias_[incr devices] w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+        set unit_top [expr {$base($row) + $w + $crown($own)}]
+        lappend tops $unit_top
         if {$kind ne "refsw"} { set top [expr {max($top, $unit_top)}] }
-        set height_top [expr {[info exists height_top] ? max($height_top, $unit_top) : $unit_top}]
     }
     set row_top($row) $top
     set y [expr {$top + 0.15}]
 }
-set height [on_grid [expr {max($y, $height_top) + 0.3}]]
+set height [grid_point [expr {max($y, [tcl::mathfunc::max {*}$tops]) + 0.3}]]
 
 # reference switch: its own n-well and a body tap joined to its source
 set well_right [expr {$width - 0.4}]
 if {[info exists isolated]} {
-    lassign $isolated rs_x rs_bottom rs_w
-    set rs_tap [expr {$rs_x + 0.375 + $overhang + 0.4 + 0.13}]
-    set well_left [expr {$rs_x - 0.375 - $overhang - 0.18}]
-    rect nwell $well_left [expr {$rs_bottom - $lift(p)}] [expr {$rs_tap + 0.13 + 0.3}] [expr {$rs_bottom + $rs_w + $crown(p)}]
-    box [on_grid [expr {$rs_tap - 0.13}]]um [on_grid [expr {$rs_bottom + 1.0}]]um [on_grid [expr {$rs_tap + 0.13}]]um [on_grid [expr {$rs_bottom + $rs_w - 1.0}]]um
-    paint nsc
-    box grow n 0.08um
-    box grow s 0.08um
-    paint li
-    box grow n 0.04um
-    box grow s 0.04um
-    paint nsd
-    box [on_grid [expr {$rs_tap - 0.13}]]um [on_grid [expr {$rs_bottom + 1.0}]]um [on_grid [expr {$rs_tap + 0.13}]]um [on_grid [expr {$rs_bottom + $rs_w - 1.0}]]um
+    lassign $isolated switch_x switch_y switch_w
+    set body_x [expr {$switch_x + 0.375 + $overhang + 0.4 + 0.13}]
+    set well_left [expr {$switch_x - 0.375 - $overhang - 0.18}]
+    layer_box nwell $well_left [expr {$switch_y - $lift(p)}] [expr {$body_x + 0.43}] [expr {$switch_y + $switch_w + $crown(p)}]
+    set tap_low [expr {$switch_y + 1.0}]
+    set tap_high [expr {$switch_y + $switch_w - 1.0}]
+    layer_box nsc [expr {$body_x - 0.13}] $tap_low [expr {$body_x + 0.13}] $tap_high
+    layer_box li [expr {$body_x - 0.13}] [expr {$tap_low - 0.08}] [expr {$body_x + 0.13}] [expr {$tap_high + 0.08}]
+    layer_box nsd [expr {$body_x - 0.13}] [expr {$tap_low - 0.12}] [expr {$body_x + 0.13}] [expr {$tap_high + 0.12}]
+    box [um [expr {$body_x - 0.13}]] [um $tap_low] [um [expr {$body_x + 0.13}]] [um $tap_high]
     sky130::mcon_draw vert
-    rect m1 [expr {$rs_x + 0.405}] [expr {$rs_bottom + 3.8}] [expr {$rs_tap + 0.13}] [expr {$rs_bottom + 4.2}]
+    layer_box m1 [expr {$switch_x + 0.405}] [expr {$switch_y + 3.8}] [expr {$body_x + 0.13}] [expr {$switch_y + 4.2}]
     set well_right [expr {$well_left - $well_space}]
 }
 
 # n-well of the PMOS rows, short of the reference switch's well
-set p_rows {}
-for {set row 0} {$row < $rowcount} {incr row} {
-    if {$row_type($row) eq "p"} { lappend p_rows $row }
-}
+set p_rows [lmap row $all_rows {expr {$kind_of_row($row) eq "p" ? $row : [continue]}}]
 foreach row $p_rows {
     foreach unit $row_units($row) {
-        lassign $unit token kind cx
-        if {$cx + [lindex $size($kind) 2] / 2.0 + $overhang + 0.18 > $well_right} { error "$token is too close to the reference switch's well" }
+        lassign $unit name kind cx
+        if {$cx + [lindex $size($kind) 2] / 2.0 + $overhang + 0.18 > $well_right} { error "$name is too close to the reference switch's well" }
     }
 }
-rect nwell 0.4 $well_bottom $well_right $row_top([lindex $p_rows end])
+layer_box nwell 0.4 $well_bottom $well_right $row_top([lindex $p_rows end])
 
 # tap strips across each row, tied to the supply columns at both edges
 # The PMOS strips stop short of the reference switch's well, so the lowest
 # one reaches the right VDD column on metal2, across the switch.
-for {set row 0} {$row < $rowcount} {incr row} {
+foreach row $all_rows {
     set yt $tap_y($row)
-    if {$row_type($row) eq "n"} {
-        box 0.2um [on_grid [expr {$yt - 0.13}]]um [on_grid [expr {$width - 0.2}]]um [on_grid [expr {$yt + 0.13}]]um
+    if {$kind_of_row($row) eq "n"} {
+        box 0.2um [um [expr {$yt - 0.13}]] [um [expr {$width - 0.2}]] [um [expr {$yt + 0.13}]]
         sky130::subconn_draw
         sky130::mcon_draw
-        set stacks [list 0.3 [expr {$width - 0.3}]]
-    } else {
-        set right [expr {$well_right - 0.4}]
-        box 0.9um [on_grid [expr {$yt - 0.13}]]um [on_grid $right]um [on_grid [expr {$yt + 0.13}]]um
-        paint nsc
-        box grow e 0.08um
-        box grow w 0.08um
-        paint li
-        box grow e 0.04um
-        box grow w 0.04um
-        paint nsd
-        box 0.9um [on_grid [expr {$yt - 0.13}]]um [on_grid $right]um [on_grid [expr {$yt + 0.13}]]um
-        sky130::mcon_draw
-        set stacks 1.2
-        if {![info exists isolated]} {
-            lappend stacks [expr {$width - 1.2}]
-        } elseif {$row == [lindex $p_rows 0]} {
-            set x [expr {$right - 0.2}]
-            square via1 $x $yt 0.13
-            rect m2 [expr {$x - 0.2}] [expr {$yt - 0.16}] [expr {$width - 1.0}] [expr {$yt + 0.16}]
-            square via2 [expr {$width - 1.2}] $yt 0.14
-        }
+        supply_stack 0.3 $yt
+        supply_stack [expr {$width - 0.3}] $yt
+        continue
     }
-    foreach x $stacks {
-        square via1 $x $yt 0.13
-        rect m2 [expr {$x - 0.19}] [expr {$yt - 0.19}] [expr {$x + 0.19}] [expr {$yt + 0.19}]
-        square via2 $x $yt 0.14
+    set right [expr {$well_right - 0.4}]
+    layer_box nsc 0.9 [expr {$yt - 0.13}] $right [expr {$yt + 0.13}]
+    layer_box li 0.82 [expr {$yt - 0.13}] [expr {$right + 0.08}] [expr {$yt + 0.13}]
+    layer_box nsd 0.78 [expr {$yt - 0.13}] [expr {$right + 0.12}] [expr {$yt + 0.13}]
+    box 0.9um [um [expr {$yt - 0.13}]] [um $right] [um [expr {$yt + 0.13}]]
+    sky130::mcon_draw
+    supply_stack 1.2 $yt
+    if {![info exists isolated]} {
+        supply_stack [expr {$width - 1.2}] $yt
+    } elseif {$row == [lindex $p_rows 0]} {
+        set x [expr {$right - 0.2}]
+        centred via1 $x $yt 0.13
+        layer_box m2 [expr {$x - 0.2}] [expr {$yt - 0.16}] [expr {$width - 1.0}] [expr {$yt + 0.16}]
+        centred via2 [expr {$width - 1.2}] $yt 0.14
     }
 }
 
 # metal1 drops from every terminal to its track or to the row's tap strip
-for {set row 0} {$row < $rowcount} {incr row} {
-    set type $row_type($row)
+# A drain or source drop keeps the width of the generator's strip, and each
+# via1 gets a pad that covers it with metal1 above and below.
+foreach row $all_rows {
     foreach unit $row_units($row) {
-        lassign $unit token kind cx nets
-        lassign $size($kind) model w l
-        set diffusion $unit_bottom($row,$cx)
-        set reach [expr {$l / 2.0 + 0.145}]
-        foreach net $nets x [list [expr {$cx - $reach}] $cx [expr {$cx + $reach}]] part {sd gate sd} {
-            if {$part eq "gate"} {
-                set start [expr {$diffusion + $w + 0.3}]
-                set half 0.13
-            } else {
-                set start [expr {$diffusion + 0.1}]
-                set half 0.115
-            }
-            if {$net eq $rail($type)} {
-                set end $tap_y($row)
+        lassign $unit name kind cx nets
+        set w [lindex $size($kind) 1]
+        set l [lindex $size($kind) 2]
+        foreach net $nets part {sd gate sd} dx [list [expr {-[strip_offset $l]}] 0 [strip_offset $l]] {
+            set x [expr {$cx + $dx}]
+            set from [expr {$part eq "gate" ? $base($row) + $w + 0.3 : $base($row) + 0.1}]
+            set half [expr {$part eq "gate" ? 0.13 : 0.115}]
+            if {$net eq $rail($kind_of_row($row))} {
+                set to $tap_y($row)
             } else {
                 set yt $track_y($row,$net)
-                set end [expr {$yt - 0.18}]
-                square via1 $x $yt 0.13
-                rect m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
+                set to [expr {$yt - 0.18}]
+                centred via1 $x $yt 0.13
+                centred m1 $x $yt 0.13 0.16
             }
-            rect m1 [expr {$x - $half}] $end [expr {$x + $half}] $start
+            layer_box m1 [expr {$x - $half}] $to [expr {$x + $half}] $from
         }
     }
 }
 
-# metal2 tracks
+# metal2 track bars
 foreach key [array names track_y] {
-    lassign $span($key) x1 x2
-    set yt $track_y($key)
-    rect m2 $x1 [expr {$yt - 0.16}] $x2 [expr {$yt + 0.16}]
+    centred m2 [expr {[tcl::mathop::+ {*}$span($key)] / 2.0}] $track_y($key) \
+        [expr {([lindex $span($key) 1] - [lindex $span($key) 0]) / 2.0}] 0.16
 }
 
 # metal3 columns, the ports' down to the bottom edge
 foreach net [array names column_x] {
     set x $column_x($net)
-    set stops {}
-    foreach row $rows_of($net) {
-        set yt $track_y($row,$net)
-        square via2 $x $yt 0.14
-        lappend stops $yt
-    }
-    set stops [lsort -real $stops]
-    set low [expr {$net in $ports ? 0.0 : [lindex $stops 0] - 0.2}]
-    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {[lindex $stops end] + 0.2}]
+    set levels [lsort -real [lmap row $rows_of($net) {set track_y($row,$net)}]]
+    foreach yt $levels { centred via2 $x $yt 0.14 }
+    set low [expr {$net in $ports ? 0.0 : [lindex $levels 0] - 0.2}]
+    layer_box m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {[lindex $levels end] + 0.2}]
 }
 
 # supply columns along both side edges
-foreach {net x} [list VSS 0.3 VDD 1.2 VSS [expr {$width - 0.3}] VDD [expr {$width - 1.2}]] {
-    rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+set column_x(VSS) 0.3
+set column_x(VDD) 1.2
+foreach x [list 0.3 1.2 [expr {$width - 1.2}] [expr {$width - 0.3}]] {
+    layer_box m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
 }
 
 # port labels at the bottom edge
 foreach port $ports {
-    set x [expr {$port eq "VSS" ? 0.3 : $port eq "VDD" ? 1.2 : $column_x($port)}]
-    box [on_grid [expr {$x - 0.1}]]um 0.1um [on_grid [expr {$x + 0.1}]]um 0.3um
+    centred m3 $column_x($port) 0.2 0.1
     label $port c m3
 }
 
-# cell and devices out
-select top cell
-set count 0
-foreach {token kind units drain gate source} $groups { incr count $units }
-puts "bias: [on_grid $width] um by [on_grid $height] um, $count devices and $dummies dummies"
+# write the cell and its devices
+set count [tcl::mathop::+ {*}[lmap {token kind units drain gate source} $groups {set units}]]
+puts "bias: [grid_point $width] um by [grid_point $height] um, $count devices and $dummies dummies"
 foreach port $ports {
-    if {[info exists column_x($port)]} { puts "bias: $port on metal3 at x = $column_x($port) um" }
+    puts "bias: $port on metal3 at x = $column_x($port) um"
 }
-file mkdir $out
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        cellname filepath $cell $out
-        writeall force $cell
-    }
+file mkdir $folder
+foreach cell [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"] {
+    cellname filepath $cell $folder
+    writeall force $cell
 }
-gds write $out/bias.gds
+gds write $folder/bias.gds
 quit -noprompt

@@ -15,7 +15,7 @@
    reference switch and the DAC switches aside by name (.xbias.xmrs. and
    .xsw), and the extraction renumbers them, so the sat bench at tt read
    -774 mV on an off DAC switch. meas.sat now also takes SCOPE:MODEL:W:L,
-   which sets aside the devices under SCOPE of that model and size, and the
-   benches list w and l beside the operating point. At tt the extracted
-   filter then sets aside the same 426 devices as the schematic and reads
-   the same 107.03 and 96.30 mV.
+   which sets aside the devices under SCOPE of that model and size. It needs
+   w and l in the listings (show m : vds vdsat vgs id w l). With them, the
+   extracted filter at tt sets aside the same 426 devices as the schematic
+   and reads the same 107.03 and 96.30 mV.
