@@ -132,6 +132,7 @@ bias-leg: $(LAYOUT) $(MODEL)
 	@git ls-files -z | xargs -0 cp --parents -t $(BIAS_LEG)/tree
 	@cp -r build/layout build/model $(BIAS_LEG)/tree/build/
 	@patch -s -d $(BIAS_LEG)/tree -p1 < tests/faults/bias_leg.patch
+	@$(MAKE) --no-print-directory -C $(BIAS_LEG)/tree layout > $(BIAS_LEG)/layout.log
 	@$(SECTION); \
 	out=$(RECORDS)/bias_leg.md; \
 	printf '# Bias-leg fault\n\nWritten by `make bias-leg`; do not edit. The patch tests/faults/bias_leg.patch is applied to a copy of the project, and the cutoff, function and model benches run there at every corner. The cutoff and function rows must stay met, and the run exits with status 1 because model_fc is missed.\n' > $$out; \

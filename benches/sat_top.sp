@@ -34,21 +34,21 @@ set altshow
 
 op
 echo "* listing begin" > sat_zero.txt
-show m : vds vdsat vgs id >> sat_zero.txt
+show m : vds vdsat vgs id w l >> sat_zero.txt
 echo "* listing end" >> sat_zero.txt
 
 alter vsrcp dc=1.325
 alter vsrcn dc=1.175
 op
 echo "* listing begin" > sat_pos.txt
-show m : vds vdsat vgs id >> sat_pos.txt
+show m : vds vdsat vgs id w l >> sat_pos.txt
 echo "* listing end" >> sat_pos.txt
 
 alter vsrcp dc=1.175
 alter vsrcn dc=1.325
 op
 echo "* listing begin" > sat_neg.txt
-show m : vds vdsat vgs id >> sat_neg.txt
+show m : vds vdsat vgs id w l >> sat_neg.txt
 echo "* listing end" >> sat_neg.txt
 .endc
 

@@ -270,7 +270,7 @@ class Filter:
                 "set altshow", f"alter vsrcp dc={plus:g}", f"alter vsrcn dc={minus:g}",
                 "destroy all", "op",
                 f'echo "{sat.BEGIN}" > {path.name}',
-                f"show m : vds vdsat vgs id >> {path.name}",
+                f"show m : vds vdsat vgs id w l >> {path.name}",
                 f'echo "{sat.END}" >> {path.name}'])
             files.append(path)
         self.session.run(["alter vsrcp dc=1.25", "alter vsrcn dc=1.25"])
