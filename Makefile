@@ -4,8 +4,10 @@ BENCHES := function ac thd_1m thd_250k gm psrr noise cmfb power sat startup shif
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# drawn leaves, one Magic Tcl script each in layout/, and the drawn top
-LEAVES  := $(sort $(basename $(notdir $(filter-out layout/biquad_core.tcl,$(wildcard layout/*.tcl)))))
+# drawn leaves, one Magic Tcl script each in layout/, and the drawn top;
+# layout/cap_bank.tcl is the banks' shared drawing, which cap_bank1.tcl and
+# cap_bank2.tcl source with their sizes
+LEAVES  := $(sort $(basename $(notdir $(filter-out layout/biquad_core.tcl layout/cap_bank.tcl,$(wildcard layout/*.tcl)))))
 TOP     := $(if $(wildcard layout/biquad_core.tcl),build/layout/biquad_core.mag)
 LAYOUT  := $(LEAVES:%=build/layout/%.mag)
 MODEL   := build/model/biquad.osdi
@@ -210,6 +212,9 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -f $@ || { grep -i -A8 error build/layout/$*.log; exit 1; }
 	@grep "^$*:" build/layout/$*.log
+
+# the banks share their drawing
+build/layout/cap_bank1.mag build/layout/cap_bank2.mag: layout/cap_bank.tcl
 
 # the top reads every leaf
 $(TOP): $(LAYOUT)

@@ -1,60 +1,69 @@
-"""Write cells/cap_bank.spice: python3 cells/cap_bank.py > cells/cap_bank.spice"""
+"""Write the two range banks: python3 cells/cap_bank.py
 
-# metal3 bottom plate to substrate, per um^2 and per um of edge
-AREA = "12.37e-18"
-FRINGE = "40.99e-18"
+Writes cells/cap_bank1.spice (node 1) and cells/cap_bank2.spice (node 2).
+Each bank is a leaf cell with its own plate sizes and no parameters; the
+drawing is layout/cap_bank.tcl, with the sizes in layout/cap_bankN.tcl.
+"""
 
-# capm to capm spacing and the metal3 enclosure on each side
-SPACE = 0.84
-ENCLOSURE = 0.28
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parent
+
+# Each bank: the plate side of one fixed unit, one range unit and one trim unit,
+# and what its units are for, in um.
+BANKS = {
+    "cap_bank1": {
+        "node": "node 1 (n1p, n1n)",
+        "wfixed": 8.8, "wrange": 17.78, "wtrim": 5.64,
+        "sizes": "0.16 pF fixed, 5 x 0.64 pF range units and 31 trim units of 67 fF a side",
+    },
+    "cap_bank2": {
+        "node": "node 2 (OUTP, OUTN)",
+        "wfixed": 2, "wrange": 24.45, "wtrim": 7.77,
+        "sizes": "9 fF fixed, the least MIM, 5 x 1.21 pF range units and 31 trim units of 125 fF a side",
+    },
+}
+
+# trim bit k has UNITS[k] units a side
+UNITS = (1, 2, 4, 8, 16)
 
 SWITCH = "sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 
 HEAD = """\
-* sassafras-biquad: range capacitor bank, one integrating node
+* sassafras-biquad: range capacitor bank of {node}
 * Written by cells/cap_bank.py; edit the script, not this file.
-
-* The parameters are the plate sizes of one unit of each group. Every switched
-* group (the five range units, each trim bit) is drawn on one shared metal3
-* bottom plate, and its estimate below is that plate's area and edge.
-.subckt cap_bank TOPP TOPN RANGE T4B T3B T2B T1B T0B LEVEL BIAS VSS wfixed=14.28 lfixed=14.28 wswitched=17.3 lswitched=17.3 wtrim=6.1
+* Drawn by layout/{cell}.tcl (layout/cap_bank.tcl). The bottom plates' capacitance
+* to the substrate is in the extraction, which the filter simulates, so this
+* schematic carries none.
+.subckt {cell} TOPP TOPN RANGE T4B T3B T2B T1B T0B LEVEL BIAS VSS
 
 * fixed part
-xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}  $ the node's fixed share, set by the instance
-xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}
+xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed:g} l={wfixed:g}  $ the node's fixed share
+xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed:g} l={wfixed:g}
 """
 
 
-def plate_estimate(name, net, columns, rows, width, length):
-    """Bottom-plate capacitor of an array of units on one metal3 plate."""
-    x = f"({columns}*{width}+{(columns - 1) * SPACE + ENCLOSURE:g})"
-    y = f"({rows}*{length}+{(rows - 1) * SPACE + ENCLOSURE:g})"
-    return f"{name} {net} VSS {{{AREA}*{x}*{y} + {FRINGE}*2*({x}+{y})}} $ bottom-plate estimate"
-
-
-def range_group(side, top):
+def range_group(bank, side, top):
     plate = f"bot{side}"
-    lines = [f"", f"* range units, {'positive' if side == 'p' else 'negative'} side"]
+    size = f"w={bank['wrange']:g} l={bank['wrange']:g}"
+    lines = ["", f"* range units, {'positive' if side == 'p' else 'negative'} side"]
     for unit in range(1, 6):
         comment = "  $ a fifth of 3 times the node's 1 MHz capacitance, less the 15 trim units of code 16" if unit == 1 and side == "p" else ""
-        lines.append(f"xcs{side}{unit} {top} {plate} sky130_fd_pr__cap_mim_m3_1 w={{wswitched}} l={{lswitched}}{comment}")
-    lines.append(plate_estimate(f"cest_{plate}", plate, 5, 1, "wswitched", "lswitched"))
+        lines.append(f"xcs{side}{unit} {top} {plate} sky130_fd_pr__cap_mim_m3_1 {size}{comment}")
     switch = f"XMS{side.upper()}  {plate}  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
     lines.append(switch + ("  $ W/L = 8, about 530 ohm at ss, 0 C, 1.62 V" if side == "p" else ""))
     lines.append(f"xtie{side} {plate} LEVEL BIAS VSS plate_tie")
     return lines
 
 
-def trim_group(side, top, bit):
-    units = 2 ** bit
+def trim_group(bank, side, top, bit):
+    units = UNITS[bit]
     plate = f"trim{side}{bit}"
+    size = f"w={bank['wtrim']:g} l={bank['wtrim']:g}"
     lines = ["", f"* trim bit {bit}, {'positive' if side == 'p' else 'negative'} side"]
     for unit in range(1, units + 1):
-        comment = "  $ 1.2 % of the node's 250 kHz capacitance, set by the instance" if unit == 1 and bit == 0 and side == "p" else ""
-        lines.append(f"xct{side}{bit}_{unit:<3d}{top} {plate} sky130_fd_pr__cap_mim_m3_1 w={{wtrim}} l={{wtrim}}{comment}")
-    columns = 2 ** ((bit + 1) // 2)
-    rows = units // columns
-    lines.append(plate_estimate(f"cest_{plate}", plate, columns, rows, "wtrim", "wtrim"))
+        comment = "  $ 1.2 % of the node's 250 kHz capacitance" if unit == 1 and bit == 0 and side == "p" else ""
+        lines.append(f"xct{side}{bit}_{unit:<3d}{top} {plate} sky130_fd_pr__cap_mim_m3_1 {size}{comment}")
     for unit in range(1, units + 1):
         node = f"{plate}s_{unit}"
         comment = "  $ W/L = 1, about 10 kohm for the pair at ss, 0 C, 1.62 V, a zero above 100 MHz" if unit == 1 and bit == 0 and side == "p" else ""
@@ -64,10 +73,11 @@ def trim_group(side, top, bit):
     return lines
 
 
-def main():
-    lines = [HEAD.rstrip("\n")]
+def netlist(cell):
+    bank = BANKS[cell]
+    lines = [HEAD.format(cell=cell, **bank).rstrip("\n")]
     for side, top in (("p", "TOPP"), ("n", "TOPN")):
-        lines += range_group(side, top)
+        lines += range_group(bank, side, top)
     lines += ["", "* trim units, 250 kHz range",
               "* Bit k is 2^k units a side, connected when RANGE is high and T<k> is",
               "* low, so a higher code leaves less capacitance on the node. Every unit",
@@ -76,10 +86,15 @@ def main():
               "* Each switched plate takes a tie to LEVEL, which keeps the switches'",
               "* junctions reverse-biased while the plate floats."]
     for side, top in (("p", "TOPP"), ("n", "TOPN")):
-        for bit in range(5):
-            lines += trim_group(side, top, bit)
-    lines += ["", ".ends cap_bank", ""]
-    print("\n".join(lines), end="")
+        for bit in range(len(UNITS)):
+            lines += trim_group(bank, side, top, bit)
+    lines += ["", f".ends {cell}", ""]
+    return "\n".join(lines)
+
+
+def main():
+    for cell in BANKS:
+        (CELLS / f"{cell}.spice").write_text(netlist(cell))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Characterise gm_cell and cap_bank at one corner, then set the model against the transistor filter."""
+"""Characterise gm_cell and the range banks (cap_bank1, cap_bank2) at one corner, then set the model against the transistor filter."""
 
 import os
 import re
@@ -181,11 +181,11 @@ def sample_header(header, seed):
 
 
 def bank_instances():
-    """Each bank's instance parameters and each node's wire estimate, from biquad_core."""
+    """Each bank instance's cell (cap_bank1, cap_bank2) and each node's wire estimate, from biquad_core."""
     text = (ROOT / "cells" / "biquad_core.spice").read_text()
     banks = {}
-    for match in re.finditer(r"(?im)^(xbank[12])(?:[ \t]+\S+)+?[ \t]+cap_bank\s+([^$\n]*)", text):
-        banks[match[1].lower()] = match[2].strip()
+    for match in re.finditer(r"(?im)^(xbank[12])(?:[ \t]+\S+)+?[ \t]+(cap_bank\d)(?=\s|$)", text):
+        banks[match[1].lower()] = match[2].lower()
     wires = {}
     for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+(\S+)", text):
         value = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([fp]?)", match[2].lower())
@@ -303,12 +303,14 @@ def supply_mismatch(folder, header, netlist):
     return fit.rms(couplings), couplings
 
 
-def bank_ports():
-    """The port list of cap_bank, from its cell file."""
-    text = (ROOT / "cells" / "cap_bank.spice").read_text()
-    match = re.search(r"(?im)^\.subckt\s+cap_bank\s+(.*)$", text)
+def bank_ports(cell):
+    """The port list of one bank cell, from its cell file."""
+    path = ROOT / "cells" / f"{cell}.spice"
+    if not path.exists():
+        raise SimulationError(f"cells/{cell}.spice: no such cell file")
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text())
     if not match:
-        raise SimulationError("cells/cap_bank.spice: no .subckt cap_bank line")
+        raise SimulationError(f"cells/{cell}.spice: no .subckt {cell} line")
     return [port for port in match[1].split() if "=" not in port]
 
 
@@ -320,21 +322,20 @@ def bank_connections(node, level, ports):
             "T4B": "0", "T3B": "rhigh", "T2B": "rhigh", "T1B": "rhigh", "T0B": "rhigh"}
     unknown = [port for port in ports if port.upper() not in nets]
     if unknown:
-        raise SimulationError(f"cells/cap_bank.spice: the bank deck has no net "
-                              f"for port {unknown[0]}")
+        raise SimulationError(f"the bank deck has no net for port {unknown[0]}")
     return " ".join(nets[port.upper()] for port in ports)
 
 
 def characterise_banks(folder, header, netlist):
     banks, wire1, wire2 = bank_instances()
-    ports = bank_ports()
     lines, saves = [], []
-    for bank, parameters in sorted(banks.items()):
+    for bank, cell in sorted(banks.items()):
+        ports = bank_ports(cell)
         for level in ("low", "high"):
             node = f"{bank}_{level}"
             lines += [f"v{node}p {node}p 0 dc 1.25 ac 0.5",
                       f"v{node}n {node}n 0 dc 1.25 ac 0.5 180",
-                      f"x{node} {bank_connections(node, level, ports)} cap_bank {parameters}"]
+                      f"x{node} {bank_connections(node, level, ports)} {cell}"]
             saves += [f"v({node}p)", f"i(v{node}p)"]
     body = BANK_DECK % {"banks": "\n".join(lines), "saves": " ".join(saves)}
     simulate(folder, "banks", body, header, [netlist])

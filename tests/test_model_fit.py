@@ -199,14 +199,14 @@ def test_sample_header_draws_one_seed():
 
 def test_banks_and_wires_come_from_the_core():
     banks, wire1, wire2 = characterise.bank_instances()
-    assert set(banks) == {"xbank1", "xbank2"}
-    assert all("wfixed=" in parameters for parameters in banks.values())
+    assert banks == {"xbank1": "cap_bank1", "xbank2": "cap_bank2"}
     assert wire1 > 0 and wire2 > 0
 
 
 def test_bank_deck_follows_the_port_list():
-    ports = characterise.bank_ports()
+    ports = characterise.bank_ports("cap_bank1")
     assert ports[:3] == ["TOPP", "TOPN", "RANGE"]
+    assert characterise.bank_ports("cap_bank2") == ports
     line = characterise.bank_connections("xbank2_high", "high", ["TOPN", "TOPP", "RANGE", "VSS"])
     assert line == "xbank2_highn xbank2_highp rhigh 0"
     with pytest.raises(characterise.SimulationError, match="no net for port T3"):

@@ -1,32 +1,29 @@
-* sassafras-biquad: range capacitor bank, one integrating node
+* sassafras-biquad: range capacitor bank of node 2 (OUTP, OUTN)
 * Written by cells/cap_bank.py; edit the script, not this file.
-
-* The parameters are the plate sizes of one unit of each group. Every switched
-* group (the five range units, each trim bit) is drawn on one shared metal3
-* bottom plate, and its estimate below is that plate's area and edge.
-.subckt cap_bank TOPP TOPN RANGE T4B T3B T2B T1B T0B LEVEL BIAS VSS wfixed=14.28 lfixed=14.28 wswitched=17.3 lswitched=17.3 wtrim=6.1
+* Drawn by layout/cap_bank2.tcl (layout/cap_bank.tcl). The bottom plates' capacitance
+* to the substrate is in the extraction, which the filter simulates, so this
+* schematic carries none.
+.subckt cap_bank2 TOPP TOPN RANGE T4B T3B T2B T1B T0B LEVEL BIAS VSS
 
 * fixed part
-xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}  $ the node's fixed share, set by the instance
-xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w={wfixed} l={lfixed}
+xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ the node's fixed share
+xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * range units, positive side
-xcsp1 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}  $ a fifth of 3 times the node's 1 MHz capacitance, less the 15 trim units of code 16
-xcsp2 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsp3 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsp4 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsp5 TOPP botp sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-cest_botp botp VSS {12.37e-18*(5*wswitched+3.64)*(1*lswitched+0.28) + 40.99e-18*2*((5*wswitched+3.64)+(1*lswitched+0.28))} $ bottom-plate estimate
+xcsp1 TOPP botp sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45  $ a fifth of 3 times the node's 1 MHz capacitance, less the 15 trim units of code 16
+xcsp2 TOPP botp sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsp3 TOPP botp sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsp4 TOPP botp sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsp5 TOPP botp sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
 XMSP  botp  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L = 8, about 530 ohm at ss, 0 C, 1.62 V
 xtiep botp LEVEL BIAS VSS plate_tie
 
 * range units, negative side
-xcsn1 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsn2 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsn3 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsn4 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-xcsn5 TOPN botn sky130_fd_pr__cap_mim_m3_1 w={wswitched} l={lswitched}
-cest_botn botn VSS {12.37e-18*(5*wswitched+3.64)*(1*lswitched+0.28) + 40.99e-18*2*((5*wswitched+3.64)+(1*lswitched+0.28))} $ bottom-plate estimate
+xcsn1 TOPN botn sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsn2 TOPN botn sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsn3 TOPN botn sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsn4 TOPN botn sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xcsn5 TOPN botn sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
 XMSN  botn  RANGE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtien botn LEVEL BIAS VSS plate_tie
 
@@ -39,16 +36,14 @@ xtien botn LEVEL BIAS VSS plate_tie
 * junctions reverse-biased while the plate floats.
 
 * trim bit 0, positive side
-xctp0_1  TOPP trimp0 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}  $ 1.2 % of the node's 250 kHz capacitance, set by the instance
-cest_trimp0 trimp0 VSS {12.37e-18*(1*wtrim+0.28)*(1*wtrim+0.28) + 40.99e-18*2*((1*wtrim+0.28)+(1*wtrim+0.28))} $ bottom-plate estimate
+xctp0_1  TOPP trimp0 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77  $ 1.2 % of the node's 250 kHz capacitance
 XMRTp0_1  trimp0  RANGE  trimp0s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W/L = 1, about 10 kohm for the pair at ss, 0 C, 1.62 V, a zero above 100 MHz
 XMCTp0_1  trimp0s_1  T0B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiep0 trimp0 LEVEL BIAS VSS plate_tie
 
 * trim bit 1, positive side
-xctp1_1  TOPP trimp1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp1_2  TOPP trimp1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp1 trimp1 VSS {12.37e-18*(2*wtrim+1.12)*(1*wtrim+0.28) + 40.99e-18*2*((2*wtrim+1.12)+(1*wtrim+0.28))} $ bottom-plate estimate
+xctp1_1  TOPP trimp1 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp1_2  TOPP trimp1 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTp1_1  trimp1  RANGE  trimp1s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp1_1  trimp1s_1  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp1_2  trimp1  RANGE  trimp1s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -56,11 +51,10 @@ XMCTp1_2  trimp1s_2  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtiep1 trimp1 LEVEL BIAS VSS plate_tie
 
 * trim bit 2, positive side
-xctp2_1  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp2_2  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp2_3  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp2_4  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp2 trimp2 VSS {12.37e-18*(2*wtrim+1.12)*(2*wtrim+1.12) + 40.99e-18*2*((2*wtrim+1.12)+(2*wtrim+1.12))} $ bottom-plate estimate
+xctp2_1  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp2_2  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp2_3  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp2_4  TOPP trimp2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTp2_1  trimp2  RANGE  trimp2s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp2_1  trimp2s_1  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp2_2  trimp2  RANGE  trimp2s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -72,15 +66,14 @@ XMCTp2_4  trimp2s_4  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtiep2 trimp2 LEVEL BIAS VSS plate_tie
 
 * trim bit 3, positive side
-xctp3_1  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_2  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_3  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_4  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_5  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_6  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_7  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp3_8  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp3 trimp3 VSS {12.37e-18*(4*wtrim+2.8)*(2*wtrim+1.12) + 40.99e-18*2*((4*wtrim+2.8)+(2*wtrim+1.12))} $ bottom-plate estimate
+xctp3_1  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_2  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_3  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_4  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_5  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_6  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_7  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp3_8  TOPP trimp3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTp3_1  trimp3  RANGE  trimp3s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp3_1  trimp3s_1  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp3_2  trimp3  RANGE  trimp3s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,23 +93,22 @@ XMCTp3_8  trimp3s_8  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtiep3 trimp3 LEVEL BIAS VSS plate_tie
 
 * trim bit 4, positive side
-xctp4_1  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_2  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_3  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_4  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_5  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_6  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_7  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_8  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_9  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_10 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_11 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_12 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_13 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_14 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_15 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctp4_16 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimp4 trimp4 VSS {12.37e-18*(4*wtrim+2.8)*(4*wtrim+2.8) + 40.99e-18*2*((4*wtrim+2.8)+(4*wtrim+2.8))} $ bottom-plate estimate
+xctp4_1  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_2  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_3  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_4  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_5  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_6  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_7  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_8  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_9  TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_10 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_11 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_12 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_13 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_14 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_15 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctp4_16 TOPP trimp4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTp4_1  trimp4  RANGE  trimp4s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTp4_1  trimp4s_1  T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTp4_2  trimp4  RANGE  trimp4s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -152,16 +144,14 @@ XMCTp4_16 trimp4s_16 T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtiep4 trimp4 LEVEL BIAS VSS plate_tie
 
 * trim bit 0, negative side
-xctn0_1  TOPN trimn0 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn0 trimn0 VSS {12.37e-18*(1*wtrim+0.28)*(1*wtrim+0.28) + 40.99e-18*2*((1*wtrim+0.28)+(1*wtrim+0.28))} $ bottom-plate estimate
+xctn0_1  TOPN trimn0 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTn0_1  trimn0  RANGE  trimn0s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn0_1  trimn0s_1  T0B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtien0 trimn0 LEVEL BIAS VSS plate_tie
 
 * trim bit 1, negative side
-xctn1_1  TOPN trimn1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn1_2  TOPN trimn1 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn1 trimn1 VSS {12.37e-18*(2*wtrim+1.12)*(1*wtrim+0.28) + 40.99e-18*2*((2*wtrim+1.12)+(1*wtrim+0.28))} $ bottom-plate estimate
+xctn1_1  TOPN trimn1 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn1_2  TOPN trimn1 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTn1_1  trimn1  RANGE  trimn1s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn1_1  trimn1s_1  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn1_2  trimn1  RANGE  trimn1s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -169,11 +159,10 @@ XMCTn1_2  trimn1s_2  T1B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtien1 trimn1 LEVEL BIAS VSS plate_tie
 
 * trim bit 2, negative side
-xctn2_1  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn2_2  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn2_3  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn2_4  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn2 trimn2 VSS {12.37e-18*(2*wtrim+1.12)*(2*wtrim+1.12) + 40.99e-18*2*((2*wtrim+1.12)+(2*wtrim+1.12))} $ bottom-plate estimate
+xctn2_1  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn2_2  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn2_3  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn2_4  TOPN trimn2 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTn2_1  trimn2  RANGE  trimn2s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn2_1  trimn2s_1  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn2_2  trimn2  RANGE  trimn2s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -185,15 +174,14 @@ XMCTn2_4  trimn2s_4  T2B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtien2 trimn2 LEVEL BIAS VSS plate_tie
 
 * trim bit 3, negative side
-xctn3_1  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_2  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_3  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_4  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_5  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_6  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_7  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn3_8  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn3 trimn3 VSS {12.37e-18*(4*wtrim+2.8)*(2*wtrim+1.12) + 40.99e-18*2*((4*wtrim+2.8)+(2*wtrim+1.12))} $ bottom-plate estimate
+xctn3_1  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_2  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_3  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_4  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_5  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_6  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_7  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn3_8  TOPN trimn3 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTn3_1  trimn3  RANGE  trimn3s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn3_1  trimn3s_1  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn3_2  trimn3  RANGE  trimn3s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -213,23 +201,22 @@ XMCTn3_8  trimn3s_8  T3B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 a
 xtien3 trimn3 LEVEL BIAS VSS plate_tie
 
 * trim bit 4, negative side
-xctn4_1  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_2  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_3  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_4  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_5  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_6  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_7  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_8  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_9  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_10 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_11 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_12 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_13 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_14 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_15 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-xctn4_16 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w={wtrim} l={wtrim}
-cest_trimn4 trimn4 VSS {12.37e-18*(4*wtrim+2.8)*(4*wtrim+2.8) + 40.99e-18*2*((4*wtrim+2.8)+(4*wtrim+2.8))} $ bottom-plate estimate
+xctn4_1  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_2  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_3  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_4  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_5  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_6  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_7  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_8  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_9  TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_10 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_11 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_12 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_13 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_14 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_15 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
+xctn4_16 TOPN trimn4 sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77
 XMRTn4_1  trimn4  RANGE  trimn4s_1  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCTn4_1  trimn4s_1  T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRTn4_2  trimn4  RANGE  trimn4s_2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -264,4 +251,4 @@ XMRTn4_16 trimn4  RANGE  trimn4s_16 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0
 XMCTn4_16 trimn4s_16 T4B    VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtien4 trimn4 LEVEL BIAS VSS plate_tie
 
-.ends cap_bank
+.ends cap_bank2
