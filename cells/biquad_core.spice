@@ -21,10 +21,7 @@ xgm4 VDD VSS n1p n1n n1n n1p VCM ib4 CMO1 CMI1 PD pdb gm_cell     $ damping, out
 xbank1 n1p n1n RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank1  $ 0.16 pF fixed, 5 x 0.64 pF range units and 31 trim units of 67 fF a side
 xbank2 OUTP OUTN RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank2  $ 9 fF fixed, the least MIM, 5 x 1.21 pF range units and 31 trim units of 125 fF a side
 
-* wire loads
-cw_n1p  n1p  VSS 15f $ wire estimate
-cw_n1n  n1n  VSS 15f $ wire estimate
-cw_outp OUTP VSS 15f $ wire estimate
-cw_outn OUTN VSS 15f $ wire estimate
+* the top's own wiring
+xwires n1p n1n OUTP OUTN VSS wires
 
 .ends biquad_core
