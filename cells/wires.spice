@@ -1,9 +1,10 @@
 * sassafras-biquad: the top's own wiring on the integrating nodes, as estimates
 
-* The drawn top replaces these with its extraction (cells/wires_drawn.spice).
+* The drawn top carries these wires in its own extraction
+* (cells/wires_drawn.spice); doc/top_wires.py reads them from it.
 .subckt wires N1P N1N OUTP OUTN VSS
-cw_n1p  N1P  VSS 15f $ wire estimate
-cw_n1n  N1N  VSS 15f $ wire estimate
-cw_outp OUTP VSS 15f $ wire estimate
-cw_outn OUTN VSS 15f $ wire estimate
+cw_n1p  N1P  VSS 63f $ the drawn top's wires on node 1, from its extraction
+cw_n1n  N1N  VSS 63f
+cw_outp OUTP VSS 66f $ and on node 2
+cw_outn OUTN VSS 66f
 .ends wires
