@@ -23,8 +23,8 @@ RANGES = (("1m", "1 MHz range"), ("250k", "250 kHz range"))
 SOURCES = ("model", "extracted")
 THD_COLUMNS = ["range", "amplitude_mv", "source", "thd_db"]
 
-TRANSISTORS = ("extracted gm_cell in all four positions, the other blocks (bias, trim_dac, "
-               "cap_bank, ctrl, plate_tie, plate_bias, shifter) as schematic")
+TRANSISTORS = ("every drawn leaf extracted (gm_cell in all four positions, both banks, bias, "
+               "ctrl, plate_bias), the top's wires as estimates and the shifter as schematic")
 SIZE = (6.4, 3.6)
 DPI = 100
 

@@ -70,8 +70,8 @@ def record(sweeps, command, picture):
              "Written by `make trim-sweep` (doc/trim_plot.py) from the run below; do not edit.", "",
              f"Command: `{command}`", "",
              "Every code of both ranges is simulated at each corner's own process, "
-             "capacitor corner, temperature and supply, with the extracted gm_cell in all "
-             "four positions and bias, trim_dac, cap_bank and ctrl as schematic. The cutoff "
+             "capacitor corner, temperature and supply, with every drawn leaf extracted "
+             "and the top's wires as estimates. The cutoff "
              "is the -3 dB point of the ac bench's response. A step is the change from one "
              "code to the next, as a percent of the lower code's cutoff.", "",
              f"![cutoff against trim code]({picture})", "",
