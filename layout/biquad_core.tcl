@@ -236,7 +236,9 @@ foreach {instance entries} $stubs {
             square via3 $column_x $yc 0.16
             if {$via_x != $column_x} { wire m4 $via_x $yc $column_x $yc 0.2 }
             square via4 $via_x $yc 0.59
-            wire m5 $via_x $yc $end_x $yc 0.8
+            set x1 [expr {max(0.0, min($via_x, $end_x) - 0.8)}]
+            set x2 [expr {min($width, max($via_x, $end_x) + 0.8)}]
+            rect m5 $x1 [expr {$yc - 0.8}] $x2 [expr {$yc + 0.8}]
             if {$to_edge} {
                 set edge [expr {$half eq "left" ? 0.0 : $width - 1.6}]
                 pin [string toupper $name] m5 $edge [expr {$yc - 0.8}] [expr {$edge + 1.6}] [expr {$yc + 0.8}]
@@ -289,7 +291,7 @@ foreach half {left right} index {0 1} {
 
     set top2_x [expr {$bank2_x + [lindex $bank2_top $index]}]
     square via4 $out_x $jog1_y 0.59
-    wire m5 $out_x 0 $out_x $jog1_y 0.8
+    rect m5 [expr {$out_x - 0.8}] 0 [expr {$out_x + 0.8}] [expr {$jog1_y + 0.8}]
     square via4 $out_x [expr {$jog2_y + 0.2}] 0.59
     wire m4 $out_x $jog2_y $top2_x $jog2_y 0.2
     wire m4 $top2_x $jog2_y $top2_x [expr {$bank2_y + 0.3}] 0.2
