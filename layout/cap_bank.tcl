@@ -625,7 +625,9 @@ set ring_t [expr {$ring_top + $dy}]
 # joiners of the top plates
 set ring_m3_top [expr {$ring_t + $ring_width + 0.74}]
 set joiner(TOPP) [expr {$ring_t + $ring_width + 1.34 + 0.1 + 0.5}]
-set joiner(TOPN) [expr {$joiner(TOPP) + 1.4}]
+# The two joiners run side by side across the whole cell, so they sit 2.4 um
+# apart: at 0.4 um their coupling put 11 fF between TOPP and TOPN.
+set joiner(TOPN) [expr {$joiner(TOPP) + 3.4}]
 set height [on_grid [expr {$joiner(TOPN) + 0.5 + 0.5}]]
 
 # ---- drawing -------------------------------------------------------------------
@@ -758,7 +760,7 @@ foreach {xc xa xb} [list [expr {($side_r + $inner_l) / 2.0}] [expr {$side_r - $c
     put m4 $xa [expr {$yc - 0.3}] $xb [expr {$yc + 0.3}]
 }
 # the top strip, which the buses cross, is contacted over the outer column
-# between its two buses, and tied to the ring's metal3 raised above it
+# between its two buses, and tied to pads of the ring's metal3 above it
 set last [lindex $names end]
 set s1 [expr {$gap_bus([expr {$gap_count - 1}]) + $bus_half + 0.35}]
 set s2 [expr {$gap_bus($gap_count) - $bus_half - 0.35}]
@@ -768,12 +770,15 @@ foreach {x1 x2} [list [expr {$axis + $s1}] [expr {$axis + $s2}] [expr {$axis - $
     put mimcc $x1 [expr {$ring_t + $contact_in}] $x2 [expr {$ring_t + $ring_width - $contact_in}]
     put m4 [expr {$x1 - 0.005}] [expr {$ring_t + $contact_in - 0.005}] [expr {$x2 + 0.005}] [expr {$ring_t + $ring_width + 0.545}]
     put via3 $x1 [expr {$ring_t + $ring_width + 0.22}] $x2 [expr {$ring_t + $ring_width + 0.54}]
+    put m3 [expr {$x1 - 0.06}] [expr {$ring_t - $enclosure}] [expr {$x2 + 0.06}] $ring_m3_top
 }
 # ring metal3 and the rails
 put m3 0.1 $ring_m3_bottom_abs [expr {$side_r + $enclosure}] [expr {$ring_t + $ring_width + $enclosure}]
 put m3 [expr {$width - $side_r - $enclosure}] $ring_m3_bottom_abs [expr {$width - 0.1}] [expr {$ring_t + $ring_width + $enclosure}]
 put m3 0.1 $ring_m3_bottom_abs [expr {$width - 0.1}] [expr {$ring_b + $ring_width + $enclosure}]
-put m3 0.1 [expr {$ring_t - $enclosure}] [expr {$width - 0.1}] $ring_m3_top
+# The top strip's metal3 is raised only at its ties, since along the whole
+# width it faced the lower joiner at 0.7 um.
+put m3 0.1 [expr {$ring_t - $enclosure}] [expr {$width - 0.1}] [expr {$ring_t + $ring_width + $enclosure}]
 put m3 0.1 0 0.5 $height
 put m3 [expr {$width - 0.5}] 0 [expr {$width - 0.1}] $height
 lappend labels [list VSS m3 0.3 [expr {$height / 2.0}]] [list VSS m3 [expr {$width - 0.3}] [expr {$height / 2.0}]]
