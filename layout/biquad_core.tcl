@@ -12,9 +12,9 @@ set plate_width 95.83
 set plate_height 9.05
 set ctrl_height 3.07
 set bank1_width 78.0
-set bank1_height 129.42
+set bank1_height 131.42
 set bank2_width 99.86
-set bank2_height 163.48
+set bank2_height 165.48
 
 # The node 2 bank is the widest block, and the bank controls pass it on
 # metal3 at each side, so the axis sits that far in.
@@ -159,10 +159,22 @@ proc mirror {x} {
     return [expr {2 * $axis - $x}]
 }
 
-proc place {instance cell orientation x y} {
+# A leaf drawn larger than the size written here would overlap its
+# neighbours, so each placement checks that it stays inside its outline.
+proc place {instance cell orientation x y {width {}} {height {}}} {
     box 0 0 0 0
     getcell $cell {*}$orientation child 0 0 parent ${x}um ${y}um
     identify $instance
+    if {$width eq ""} return
+    select cell $instance
+    set drawn [lmap value [box values] {expr {$value * 0.005}}]
+    set bottom [expr {$orientation eq "v" ? $y - $height : $y}]
+    set outline [list $x $bottom [expr {$x + $width}] [expr {$bottom + $height}]]
+    lassign $drawn x1 y1 x2 y2
+    lassign $outline a1 b1 a2 b2
+    if {$x1 < $a1 - 0.01 || $y1 < $b1 - 0.01 || $x2 > $a2 + 0.01 || $y2 > $b2 + 0.01} {
+        error "$cell reaches past its outline of $width by $height um"
+    }
 }
 
 # a cell left from an earlier run would be loaded and painted over
@@ -184,12 +196,12 @@ proc partner {net} {
 # The flipped bank keeps its x, and its cell origin lands on its top edge.
 set bank2_x [expr {$axis - $bank2_width / 2.0}]
 set bank2_y $bottom_gap
-place xbank2 cap_bank2 v $bank2_x [expr {$bank2_y + $bank2_height}]
+place xbank2 cap_bank2 v $bank2_x [expr {$bank2_y + $bank2_height}] $bank2_width $bank2_height
 set bank2_top_y [expr {$bank2_y + $bank2_height}]
 
 set bank1_x [expr {$axis - $bank1_width / 2.0}]
 set bank1_y [expr {$bank2_top_y + $bank_gap}]
-place xbank1 cap_bank1 {} $bank1_x $bank1_y
+place xbank1 cap_bank1 {} $bank1_x $bank1_y $bank1_width $bank1_height
 set bank1_top_y [expr {$bank1_y + $bank1_height}]
 
 set gm_x [expr {$axis - $gm_width / 2.0}]
@@ -202,15 +214,15 @@ foreach instance $gm_cells {
 set channel_bottom [expr {$base(xgm1) + $gm_height}]
 
 set ctrl_top [expr {$channel_bottom + 1.5 + $ctrl_height}]
-place xctrl ctrl v $ctrl_x $ctrl_top
+place xctrl ctrl v $ctrl_x $ctrl_top 16.2 $ctrl_height
 
 set bias_x [expr {$axis - $bias_width / 2.0}]
 set bias_y [expr {$channel_bottom + $channel_height}]
-place xbias bias {} $bias_x $bias_y
+place xbias bias {} $bias_x $bias_y $bias_width $bias_height
 
 set plate_x [expr {$axis - $plate_width / 2.0}]
 set plate_y [expr {$bias_y + $bias_height + $plate_gap}]
-place xplate plate_bias {} $plate_x $plate_y
+place xplate plate_bias {} $plate_x $plate_y $plate_width $plate_height
 set height [expr {$plate_y + $plate_height + $top_gap}]
 
 # ---- gm_cell stubs and trunks ----------------------------------------------
