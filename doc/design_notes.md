@@ -1205,3 +1205,114 @@ controls come down a channel at the column's side. With about 2 um between
 blocks and supply straps of 4 um a side, the box is about 110 x 600 um, or
 0.066 mm^2, inside the 0.08 mm^2 budget. MIM plates sit over no gm_cell,
 whose metal3 columns fill the cell.
+
+## Drawing the leaves
+
+### Bias: via1 at a narrow drop
+
+The first drawing failed Magic's via.5a rule
+at 952 places: a drain or source drop of 0.23 um, the width of the
+generator's contact strip, leaves the 0.26 um via1 without the 0.03 um of
+metal1 beyond it in either direction. Each via1 now sits on a metal1 pad
+of 0.26 by 0.32 um.
+
+### Bias: the reference switch stood above the top row
+
+Its 8 um finger in the
+top PMOS row, lifted a well space clear of the row below, added 7 um to
+the height of the whole cell. It now stands at the end of the switch row,
+where its own n-well reaches up beside the PMOS rows, and the lowest PMOS
+tap strip reaches the right VDD column on metal2 across it. The cell went
+from 60.9 to 54.0 um high.
+
+### Bias: the sat benches judged the extracted switches
+
+The benches set the
+reference switch and the DAC switches aside by name (.xbias.xmrs. and
+.xsw), and the extraction renumbers them, so the sat bench at tt read
+-774 mV on an off DAC switch. meas.sat now also takes SCOPE:MODEL:W:L,
+which sets aside the devices under SCOPE of that model and size. It needs
+w and l in the listings (show m : vds vdsat vgs id w l). With them, the
+extracted filter at tt sets aside the same 426 devices as the schematic
+and reads the same 107.03 and 96.30 mV.
+
+### Banks: floating plates load the 1 MHz range
+
+With RANGE low every switched plate floats, so whatever loads it, and
+whatever loads the top plates, adds to the integrating node. The first
+drawing read 466.6 fF (cap_bank1) and 410.7 fF (cap_bank2) a side in the
+model bench at tt, against 252.5 and 138.8 fF on the schematic with its
+estimates, and took the 1 MHz cutoff at tt from 985 to 898 kHz. The largest
+shares in the extraction are the plates' own metal3 to substrate, the
+top-plate buses and joiners over open substrate, the coupling of the two
+joiners, and the metal2 lanes that run 0.1 um beside plates of the other side
+in the 1.7 um gaps. The cell widths are at their limits, so the lanes cannot
+move further from the plates.
+
+### Banks: joiners 0.4 um apart
+
+The TOPP and TOPN joiners ran side by side on metal3, 0.4 um apart, across
+the whole cell. That put 11.4 fF between the top plates of cap_bank1 and
+11.6 fF in cap_bank2, which counts twice in differential mode. The joiners
+now sit 2.4 um apart, which leaves 7.8 and 6.8 fF and makes each bank 2 um
+taller.
+
+### Banks: top strip's metal3 raised along the whole width
+
+The ring's metal3 was raised 0.6 um above the top strip along the whole width
+for the strip's ties, and faced the lower joiner at 0.7 um. It is now raised
+only in pads at the ties.
+
+### Banks: narrower top-plate buses
+
+Buses 0.3 um wide instead of 0.5 um failed LVS in both banks. The via3 box at
+each joiner shrinks with the bus, and at 0.22 um the kit's via3 generator drew
+no contact, so the gap buses lost their joiners. The buses stay 0.5 um wide.
+
+### ctrl: bare via1 squares failed both decks
+
+Vias painted as bare 0.26 um via1 squares left metal1 and metal2 with too
+little overlap on two adjacent sides (via.5a and m2.5, 168 Magic and 14
+KLayout errors). The script now draws each via1 with sky130::via1_draw, which
+widens metal1 east and west and metal2 north and south.
+
+### ctrl: the n-tap strip reached the n-well edge
+
+In Magic, nsd is the tap diffusion itself, not an implant, so growing the
+strip's nsd to the cell edge left it inside the 0.18 um that the n-well must
+overlap a tap (diff/tap.10). The strips now start 0.32 um in from each side,
+so their nsd keeps 0.2 um to the edge of the well.
+
+### plate_bias: replica units 0.2 um apart
+
+The four replica units are turned a quarter turn so that they fit the
+height of a row. At 0.2 um apart the poly of one unit's gate pad came within
+0.21 um of the next unit's gate end (poly.2). They now sit 0.25 um apart.
+
+### plate_bias: tap strips 0.3 um above the gate pads
+
+With the keeper rows 1.51 um apart, each n-well tap strip sat 0.3 um above
+the gate pads of the row below, which is enough for metal1 but not for the
+gate contacts' poly licon to the tap diffusion (licon.14) or for local
+interconnect (li.3), about 5,000 errors along every row. The rows are now
+1.62 um apart.
+
+### plate_bias: replicas over the n row's gate pads
+
+The replica units first sat 0.06 um above the n row's poly, and the gate
+contacts of the sink units came within 0.19 um of the replicas' diffusion
+(licon.14). The replicas moved up by 0.05 um. That lifted the BIAS line on
+metal2 along their tops, so the PD via stack above XMS now sits 0.36 um
+above its pad, clear of that line below and of the next tap strip above.
+
+### plate_bias: device probes and skips by name
+
+The plate bench summed the currents of XMS and XMK1 by name, and the
+saturation benches set XMK, XMLK and XMLS aside by name. The extraction
+numbers its devices (X0, X1, ...), so with plate_bias extracted the plate
+bench stopped on "no such device or model name
+m.xdut.xcore.xplate.xms..." and the saturation margin read -717 mV at tt,
+on XMK1.
+The plate bench now prints the level only, and the block's own supply
+current comes from the bench of signoff/plate_bias.toml. The saturation
+benches need a skip by model and size.
