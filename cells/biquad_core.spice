@@ -18,7 +18,7 @@ xgm3 VDD VSS OUTP OUTN n1n n1p VCM ib3 CMO1 CMI1 PD pdb gm_cell   $ feedback, ou
 xgm4 VDD VSS n1p n1n n1n n1p VCM ib4 CMO1 CMI1 PD pdb gm_cell     $ damping, outputs crossed
 
 * range banks
-xbank1 n1p n1n RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank1  $ 0.16 pF fixed, 5 x 0.64 pF range units and 31 trim units of 67 fF a side
+xbank1 n1p n1n RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank1  $ 0.085 pF fixed, set for Q on the extracted filter, 5 x 0.64 pF range units and 31 trim units of 67 fF a side
 xbank2 OUTP OUTN RANGE t4b t3b t2b t1b t0b plate_level plate_gate VSS cap_bank2  $ 9 fF fixed, the least MIM, 5 x 1.21 pF range units and 31 trim units of 125 fF a side
 
 * the top's own wiring

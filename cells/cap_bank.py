@@ -14,8 +14,8 @@ CELLS = Path(__file__).resolve().parent
 BANKS = {
     "cap_bank1": {
         "node": "node 1 (n1p, n1n)",
-        "wfixed": 8.8, "wrange": 17.78, "wtrim": 5.64,
-        "sizes": "0.16 pF fixed, 5 x 0.64 pF range units and 31 trim units of 67 fF a side",
+        "wfixed": 6.3, "wrange": 17.78, "wtrim": 5.64,
+        "sizes": "0.085 pF fixed, 5 x 0.64 pF range units and 31 trim units of 67 fF a side",
     },
     "cap_bank2": {
         "node": "node 2 (OUTP, OUTN)",

@@ -6,8 +6,8 @@
 .subckt cap_bank1 TOPP TOPN RANGE T4B T3B T2B T1B T0B LEVEL BIAS VSS
 
 * fixed part
-xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ the node's fixed share
-xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+xcfp TOPP VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3  $ the node's fixed share
+xcfn TOPN VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 
 * range units, positive side
 xcsp1 TOPP botp sky130_fd_pr__cap_mim_m3_1 w=17.78 l=17.78  $ a fifth of 3 times the node's 1 MHz capacitance, less the 15 trim units of code 16
