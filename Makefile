@@ -12,7 +12,7 @@ TOP     := $(if $(wildcard layout/biquad_core.tcl),build/layout/biquad_core.mag)
 LAYOUT  := $(LEAVES:%=build/layout/%.mag)
 MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends layout model plot plots
+.PHONY: all typical test pytest signoff pending leaves mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends layout model plot plots
 
 all: typical
 
@@ -134,7 +134,7 @@ bias-leg: $(LAYOUT) $(MODEL)
 	@git ls-files -z | xargs -0 cp --parents -t $(BIAS_LEG)/tree
 	@cp -r build/layout build/model $(BIAS_LEG)/tree/build/
 	@patch -s -d $(BIAS_LEG)/tree -p1 < tests/faults/bias_leg.patch
-	@$(MAKE) --no-print-directory -C $(BIAS_LEG)/tree layout > $(BIAS_LEG)/layout.log
+	@$(MAKE) --no-print-directory -C $(BIAS_LEG)/tree leaves > $(BIAS_LEG)/layout.log
 	@$(SECTION); \
 	out=$(RECORDS)/bias_leg.md; \
 	printf '# Bias-leg fault\n\nWritten by `make bias-leg`; do not edit. The patch tests/faults/bias_leg.patch is applied to a copy of the project, and the cutoff, function and model benches run there at every corner. The cutoff and function rows must stay met, and the run exits with status 1 because model_fc is missed.\n' > $$out; \
@@ -206,6 +206,9 @@ psrr-samples: $(LAYOUT)
 # Magic exits with status 0 even when a script fails, so the recipe checks for
 # the cell it writes.
 layout: $(LAYOUT) $(TOP)
+
+# the leaves alone, for the planted faults of the leaves and the filter
+leaves: $(LAYOUT)
 
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
