@@ -8,7 +8,7 @@ and the model together with the landed netlists and benches, and a third
 simulated the first landed filter beside its own benches. A fourth read the
 drawn core, the model and their records (cases 22 to 25), and a fifth worked
 the plan for power-down, the trim and the plate level by hand from the landed
-netlists and records (cases 26 to 29).
+netlists and records (cases 26 to 30).
 Every case below held for the plan as it then stood. The last column names
 the bench, row or test that now covers it, or the open item that will.
 
@@ -289,3 +289,58 @@ the bench, row or test that now covers it, or the open item that will.
      - Project rows ``wakeup`` (both ranges, every corner) and
        ``range_down``, whose change back to 1 MHz starts from plates at
        0 V.
+   * - 30
+     - 0.06 mm^2 cannot hold the macro: a ring of full dummy units makes the
+       node 2 bank 0.023 mm^2 and the node 1 bank 0.012 mm^2 beside
+       0.020 mm^2 of gm_cells, before the bias, the switches, the plate bias
+       and the supply straps, and MIM cannot sit over gm_cell's metal3.
+     - blocks the drawn macro
+     - Narrow capm strips as the banks' dummies, a floorplan sketched from
+       the unit counts before drawing (design notes, floorplan of the
+       macro), one column of blocks on the differential axis, and a budget
+       of 0.08 mm^2.
+     - The area goal of signoff/biquad_core.toml (at most 80,000 um^2; the
+       drawn macro is 77,567 um^2) and each leaf's own area figure.
+
+What the drawn macro moved
+--------------------------
+
+The drawing of the banks, the bias and the top moved the filter as below,
+at the worst corner. Before is the run of commit ea6303c (only gm_cell
+extracted); after is run M, ``bash .ci/run`` in a clean clone of commit
+68f7617 (every leaf extracted, the top's wires at their extracted values).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Cutoff, 1 MHz range, at tt
+     - 985.2 kHz
+     - 886.2 kHz
+   * - Cutoff, 250 kHz range, at tt
+     - 253.6 kHz
+     - 247.7 kHz
+   * - Q at tt, 1 MHz / 250 kHz range
+     - 0.707 / 0.701
+     - 0.707 / 0.700
+   * - CMFB phase margin
+     - 71.6 deg
+     - 73.6 deg
+   * - THD at fc/5, 1 MHz / 250 kHz range
+     - -61.7 / -66.0 dBc
+     - -61.8 / -65.9 dBc
+   * - Plain PSRR at 100 kHz
+     - 106.6 dB
+     - 75.6 dB
+   * - PSRR under mismatch, 20 samples a corner
+     - 53.7 dB
+     - 55.1 dB
+
+The fixed MIM of node 1 went from 8.8 to 6.3 um a side to centre Q again.
+It cannot move the cutoff, which fell with the floating plates and the
+top's wires, and the 1 MHz trim no longer reaches 1 MHz within the power
+budget. The trim rows of that range are open in signoff/pending, and the
+design notes (the drawn macro lowered the 1 MHz cutoff) give the causes and
+what would mend them.

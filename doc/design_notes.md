@@ -1206,6 +1206,21 @@ blocks and supply straps of 4 um a side, the box is about 110 x 600 um, or
 0.066 mm^2, inside the 0.08 mm^2 budget. MIM plates sit over no gm_cell,
 whose metal3 columns fill the cell.
 
+### As drawn
+
+The drawn macro is 106.8 x 726.3 um, or 0.0776 mm^2, from
+layout/biquad_core.tcl. The banks came out larger than the sketch: 78.0 x
+131.4 um and 99.86 x 165.5 um, since the wiring gaps, the band of tracks
+and ties under each array and the dummy ring take about 30 % beyond the
+plates. The widest bank sets the macro's width, so its controls cannot pass
+it in one channel. They come down four a side on metal3, and the node 2
+bank is flipped, so its control ports face the node 1 bank's across the gap
+between them. ctrl sits flipped at the foot of the channel under the bias,
+where every control and bias net has one metal4 level. The top's wires put
+63 fF on each side of node 1 and 66 fF on each side of node 2 (doc/top_wires.py
+on the extractions of the whole macro and of its leaves), against the 15 fF
+estimates. The estimates of cells/wires.spice now carry these values.
+
 ## Drawing the leaves
 
 ### Bias: via1 at a narrow drop
@@ -1316,3 +1331,57 @@ on XMK1.
 The plate bench now prints the level only, and the block's own supply
 current comes from the bench of signoff/plate_bias.toml. The saturation
 benches need a skip by model and size.
+
+## The drawn macro lowered the 1 MHz cutoff
+
+With every leaf extracted, the filter moved as below at the worst corner
+(tt in brackets). "Before" is the run of commit ea6303c, with only gm_cell
+extracted and the other blocks as schematics with estimated wires; "after"
+is run M (`bash .ci/run` in a clean clone of commit 68f7617), with every
+leaf extracted and the top's wires at their extracted values.
+
+| Figure | Before | After |
+|---|---|---|
+| Cutoff, 1 MHz range | 856.6 to 1095.7 kHz (985.2) | 769.7 to 986.4 kHz (886.2) |
+| Cutoff, 250 kHz range | 200.7 to 310.5 kHz (253.6) | 196.4 to 302.8 kHz (247.7) |
+| Q at tt, 1 MHz / 250 kHz range | 0.707 / 0.701 | 0.707 / 0.700 |
+| CMFB phase margin | 71.6 deg | 73.6 deg |
+| THD at fc/5, 1 MHz / 250 kHz range | -61.7 / -66.0 dBc | -61.8 / -65.9 dBc |
+| Plain PSRR at 100 kHz | 106.6 dB | 75.6 dB |
+| PSRR under mismatch, 20 samples | 53.7 dB | 55.1 dB |
+| Supply sideband, ss_hot / ss_cold | -64.8 / -66.2 dBc | -63.9 / -65.2 dBc |
+
+The 1 MHz range lost 10 % of its cutoff. On that range every switched plate
+of the banks floats, so whatever loads the plates adds to the node through
+the MIM: the plates' own metal3 to substrate, the metal2 control lanes in the
+gaps beside them, the facing plates of the other side (which count twice in
+differential mode), and the top-plate buses over open substrate. The model
+bench read 466.6 and 410.7 fF a side for the two banks with RANGE low, against
+252.5 and 138.8 fF from the schematic's estimates. A second pass at the banks
+(joiners 2.4 um apart, the top strip raised only at its ties) took them to
+459.8 and 401.6 fF. The top's wires add 63 and 66 fF a side against the
+15 fF estimates. With the fixed MIM of node 1 set for Q (below), C1 and C2
+each rose by about 12 % (model bench at tt: the cells' 492 fF inputs and
+79 fF outputs, the banks and the wires), and the cutoff fell by about 10 %.
+
+The fixed MIM of node 1 trims Q, not the cutoff: from 8.8 to 6.3 um a side
+it took Q at tt from 0.723 to 0.707 and left the -3 dB point at 886 kHz
+(ac bench at tt). The 1 MHz trim adds 8.7 % at code 31, so the typical part
+ends at 963.5 kHz and the slow part at 923.5 kHz. The power of the cells goes
+nearly as I0, and 1 MHz at tt would need about 27 % more I0 than code 16, so
+no code within 300 uW reaches it. The four trim rows of that range stay open
+(signoff/pending). What would mend them is less node capacitance, not more
+current: switches at the top plates, so that the open units leave the node
+with their plates, or banks wide enough to keep the control lanes out of the
+plate gaps, and a smaller input capacitance of gm_cell, whose 492 fF a side
+is the largest share of node 1.
+
+The plain PSRR fell with the banks, not with the bias blocks: the psrr bench
+at ff_hot read 75.6 dB with every leaf extracted, 108.3 dB with the banks on
+their schematics and every other leaf extracted, and 75.6 dB with the bias,
+ctrl and plate_bias on their schematics (`signoff sim` of the psrr bench on
+copies of the filter's configuration without those layout keys). The
+control lanes at VDD (the trim code's inverted bits are high at code 16)
+and the plate level run beside plates of both sides, and do not couple to
+them equally. It stays 35 dB above the specification's 40 dB, and mismatch
+still sets what a part will show.
