@@ -131,18 +131,7 @@ set gm_vdd_taps {55.0 70.0}
 
 # ---- helpers ---------------------------------------------------------------
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc wire {layer x1 y1 x2 y2 half} {
     rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
@@ -182,14 +171,7 @@ file delete $out/biquad_core.mag
 load biquad_core
 drc off
 
-foreach {a b} $partners {
-    set partner($a) $b
-    set partner($b) $a
-}
-proc partner {net} {
-    global partner
-    return [expr {[info exists partner($net)] ? $partner($net) : $net}]
-}
+pair_up $partners
 
 # ---- placement -------------------------------------------------------------
 

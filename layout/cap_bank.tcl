@@ -73,9 +73,7 @@ set track_half 0.13
 # metal4 top-plate buses in the gaps
 set bus_half 0.25
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # ---- drawing primitives ----------------------------------------------------
 
@@ -864,12 +862,5 @@ set bit0_u [expr {($column(T1,left) + $column(T1,right)) / 2.0}]
 puts "$bank: [on_grid $width] um by [on_grid $height] um, [format %.0f [expr {$width * $height}]] um^2"
 puts "$bank: centroids of P and N at the same height; range [format %.2f [expr {$range_u / 5.0}]] um either side of the axis, bit 0 [format %.2f $bit0_u] um, fixed [format %.2f [expr {$column(R,right) - $wfixed / 2.0}]] um"
 select top cell
-file mkdir $out
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        cellname filepath $cell $out
-        writeall force $cell
-    }
-}
-gds write $out/$bank.gds
+write_out $bank $out
 quit -noprompt

@@ -33,14 +33,7 @@ proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc via1 {x y} {
     box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
@@ -120,12 +113,5 @@ foreach port $ports {
 # cell and devices out
 select top cell
 puts [format "ctrl: %.3f um by %.3f um" $width $height]
-file mkdir $out
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        cellname filepath $cell $out
-        writeall force $cell
-    }
-}
-gds write $out/ctrl.gds
+write_out ctrl $out
 quit -noprompt

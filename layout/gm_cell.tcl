@@ -274,18 +274,7 @@ set edge 2.0
 # this length up
 set short_gate 0.52
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # generator geometry: bbox beyond the gate in x, diffusion above the bbox bottom, gate contact above the diffusion
 set margin(n) 0.29
@@ -317,14 +306,7 @@ foreach device [array names unit_list] {
         set wiring($unit) [expr {[info exists given($unit)] ? $given($unit) : $given($device)}]
     }
 }
-foreach {a b} $partners {
-    set mirror($a) $b
-    set mirror($b) $a
-}
-proc partner {name} {
-    global mirror
-    return [expr {[info exists mirror($name)] ? $mirror($name) : $name}]
-}
+pair_up $partners
 
 # next unit of a device, or a new dummy of its size
 set dummy 0
@@ -728,12 +710,5 @@ if {[info exists off_mirror]} {
 if {[info exists stacked]} {
     puts "gm_cell: pairs crossing the axis on neighbouring tracks: [join $stacked {, }]"
 }
-file mkdir $out
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        cellname filepath $cell $out
-        writeall force $cell
-    }
-}
-gds write $out/gm_cell.gds
+write_out gm_cell $out
 quit -noprompt

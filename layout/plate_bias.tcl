@@ -38,29 +38,26 @@ proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
-proc square {x y half} {
+proc box_around {x y half} {
     box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
 }
 
 proc via1 {x y} {
-    square $x $y 0.13
+    box_around $x $y 0.13
     sky130::via1_draw
 }
 
 proc via2 {x y} {
-    square $x $y 0.14
+    box_around $x $y 0.14
     sky130::via2_draw
 }
 
 # first metal up to metal3
 proc stack {x y} {
     via1 $x $y
-    square $x $y 0.19
+    box_around $x $y 0.19
     paint m2
     via2 $x $y
 }
@@ -264,12 +261,5 @@ foreach port $ports {
 # cell and devices out
 select top cell
 puts [format "plate_bias: %.3f um by %.3f um" $width $height]
-file mkdir $out
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        cellname filepath $cell $out
-        writeall force $cell
-    }
-}
-gds write $out/plate_bias.gds
+write_out plate_bias $out
 quit -noprompt
