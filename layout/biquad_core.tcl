@@ -10,6 +10,7 @@ set bias_width 92.78
 set bias_height 54.01
 set plate_width 95.83
 set plate_height 9.05
+set ctrl_width 16.2
 set ctrl_height 3.07
 set bank1_width 78.0
 set bank1_height 131.42
@@ -196,7 +197,7 @@ foreach instance $gm_cells {
 set channel_bottom [expr {$base(xgm1) + $gm_height}]
 
 set ctrl_top [expr {$channel_bottom + 1.5 + $ctrl_height}]
-place xctrl ctrl v $ctrl_x $ctrl_top 16.2 $ctrl_height
+place xctrl ctrl v $ctrl_x $ctrl_top $ctrl_width $ctrl_height
 
 set bias_x [expr {$axis - $bias_width / 2.0}]
 set bias_y [expr {$channel_bottom + $channel_height}]

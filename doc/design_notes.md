@@ -956,6 +956,11 @@ trim units, for example) takes one more plate_tie on the same two lines.
 | Last time a plate is below 0 V (us) | 11.4 | 24.2 | 24.2 | 5.0 | 4.3 |
 | Least plate voltage, 60 to 80 us (mV) | 135 | 68 | 73 | 194 | 207 |
 
+The plate bench no longer prints the plate bias's supply, since it read two
+devices by name and the extraction renumbers them. The bench of
+signoff/plate_bias.toml gives it for the drawn block: 0.42 to 1.27 uA
+running and 20 to 59 nA under PD.
+
 These come from `signoff sim signoff/sassafras_biquad.toml plate --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. The plate bench starts the four plates
 at 0 V and runs 400 mV peak differential at 200 kHz (the output's full swing)
@@ -1385,3 +1390,16 @@ control lanes at VDD (the trim code's inverted bits are high at code 16)
 and the plate level run beside plates of both sides, and do not couple to
 them equally. It stays 35 dB above the specification's 40 dB, and mismatch
 still sets what a part will show.
+
+### Saturation row: switches set aside by size
+
+The saturation benches set the switches aside by name, and the extraction
+renumbers every device, so with the bias extracted the sat bench read -774
+mV on an off DAC switch, and with plate_bias extracted -717 mV on a keeper
+unit. meas.sat now also takes SCOPE:MODEL:W:L, and the benches list w and l.
+In the bias the switches have sizes of their own. In plate_bias the supply
+device XMS has the size of the keeper's PMOS units (pfet_01v8, 0.42 by
+15 um) and the level sink XML that of its NMOS units (nfet_01v8, 0.42 by
+4 um), so the saturation rows set those two aside with the keeper. Neither
+is a switch. With the keeper set aside by name on the extraction, they read
+257 and 107 mV of margin at tt (sat bench at tt).
