@@ -152,7 +152,7 @@ range-change: $(LAYOUT)
 	@$(SECTION); \
 	out=$(RECORDS)/range_change.md; \
 	printf '# Range-change record\n\nWritten by `make range-change` from the logs that signoff sim leaves; do not edit.\n' > $$out; \
-	printf '\nEach RANGE edge comes from a logic driver with a 10 ns edge through 1 kohm and is judged up to the next edge or the end of the record. The settling figures (to_250k_settle_us, to_1m_settle_us) run from the RANGE crossing at half of VDD until the common mode of node 1 and that of the output both stay within 10 mV of the value that each holds at the end of that stretch. The step figures (to_250k_step_mv, to_1m_step_mv) are the largest common-mode departure from that value, and bottom1_v and bottom2_v are the switched plates of the node 1 and node 2 banks 1 us before RANGE rises. Every drawn leaf (the four gm_cells, both banks, the bias, ctrl and plate_bias) runs from its extracted layout, and the top's wires as the estimates of cells/wires.spice.\n' >> $$out; \
+	printf '\nEach RANGE edge comes from a logic driver with a 10 ns edge through 1 kohm and is judged up to the next edge or the end of the record. The settling figures (to_250k_settle_us, to_1m_settle_us) run from the RANGE crossing at half of VDD until the common mode of node 1 and that of the output both stay within 10 mV of the value that each holds at the end of that stretch. The step figures (to_250k_step_mv, to_1m_step_mv) are the largest common-mode departure from that value, and bottom1_v and bottom2_v are the switched plates of the node 1 and node 2 banks 1 us before RANGE rises. Every drawn leaf (the four gm_cells, both banks, the bias, ctrl and plate_bias) runs from its extracted layout, and the wires of the top as the estimates of cells/wires.spice.\n' >> $$out; \
 	section "## From the running level, and back from 0 V" \
 		"signoff sim $(CONFIG) range_change --corner $(RANGE_CORNERS) -j $(JOBS) --out build/records/range_change/rows" \
 		'^range_change |^Not a sign-off' build/records/range_change/rows >> $$out; \
@@ -175,7 +175,7 @@ psrr-samples: $(LAYOUT)
 	base=build/records/psrr_samples; \
 	rm -f $(RECORDS)/psrr_samples.csv; \
 	printf '# PSRR under mismatch\n\nWritten by `make psrr-samples` from the tables and values that signoff sim leaves; do not edit.\n' > $$out; \
-	printf '\nEvery drawn leaf (the four gm_cells, both banks, the bias, ctrl and plate_bias) runs from its extracted layout, and the top's wires as the estimates of cells/wires.spice. The psrr bench prints the 1 MHz range first, and the yield table takes the figures of each sample in that order.\n' >> $$out; \
+	printf '\nEvery drawn leaf (the four gm_cells, both banks, the bias, ctrl and plate_bias) runs from its extracted layout, and the wires of the top as the estimates of cells/wires.spice. The psrr bench prints the 1 MHz range first, and the yield table takes the figures of each sample in that order.\n' >> $$out; \
 	section "## Corner choice: five corners, 20 samples" \
 		"signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j $(JOBS) --out $$base/corners" \
 		'mismatch:|^Not a sign-off' $$base/corners >> $$out; \
@@ -301,7 +301,7 @@ trim-ends: $(LAYOUT)
 	@$(SECTION); \
 	out=$(RECORDS)/trim_ends.md; \
 	printf '# Trim end codes\n\nWritten by `make trim-ends` (doc/trim_ends.py) from the runs below; do not edit.\n' > $$out; \
-	printf '\nThe benches of the filter run with every trim pin low (code 0) and every trim pin high (code 31), PD low, at five corners. Every drawn leaf (the four gm_cells, both banks, the bias, ctrl and plate_bias) runs from its extracted layout, and the top's wires as the estimates of cells/wires.spice. The Gm error comes from the gm_ends bench, one gm_cell on the bias block'"'"'s current at each code. A missed row in a section below belongs to the code-16 benches that the configuration includes and does not apply here.\n' >> $$out; \
+	printf '\nThe benches of the filter run with every trim pin low (code 0) and every trim pin high (code 31), PD low, at five corners. Every drawn leaf (the four gm_cells, both banks, the bias, ctrl and plate_bias) runs from its extracted layout, and the wires of the top as the estimates of cells/wires.spice. The Gm error comes from the gm_ends bench, one gm_cell on the bias block'"'"'s current at each code. A missed row in a section below belongs to the code-16 benches that the configuration includes and does not apply here.\n' >> $$out; \
 	section "## Benches at codes 0 and 31" "$(TRIM_ENDS_RUN)" '^Not a sign-off' $(TRIM_ENDS)/run >> $$out; \
 	section "## Gm error and saturation margin on the end-code rows" "$(TRIM_GM_RUN)" '^Not a sign-off|^gm_ends ' $(TRIM_ENDS)/gm >> $$out; \
 	printf '\n## Figures\n\nThe worst of each bench over its ranges and operating points (least for the phase margin and the saturation margin, largest otherwise).\n\n' >> $$out; \
