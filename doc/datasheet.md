@@ -435,7 +435,10 @@ the model's THD error above.
 
 Each plot is drawn by doc/plots.py (`make plots`, captions in the plots
 page) or by layout/plot.py (`make plot`) from simulation results or the
-built layout.
+built layout. The plots of doc/plots.py were drawn before the banks, the
+bias and the top were drawn, with gm_cell extracted and the other blocks as
+schematics; the response of the drawn macro sits about 10 % lower on the
+1 MHz range (characteristics above).
 
 ![AC response at the five corners](ac_response.png)
 
