@@ -154,8 +154,10 @@ typical part then needs code 31, which draws 342 uW. The four trim rows that
 this breaks (trimmed cutoff, held code, search and trimmed power) are open
 in signoff/pending, and doc/design_notes.md gives the cause and what would
 mend it. The trim-sweep record (`make trim-sweep`, every code at each
-corner's own conditions) was last run before the banks were drawn, when at
-tt the 1 MHz range spanned 879.9 to 1070.9 kHz from code 0 to 31.
+corner's own conditions) gives the range and the step: at tt the 1 MHz range
+spans 791.7 to 963.5 kHz from code 0 to 31 and the 250 kHz range 211.6 to
+293.9 kHz, and over the five corners a step moves the cutoff by 0.47 to
+0.82 % on the 1 MHz range and 0.54 to 1.86 % on the 250 kHz range.
 
 ### The drawn leaves
 
@@ -183,9 +185,10 @@ with HD2, offset), the crossing corners, the PSRR over 200 mismatch samples,
 the range changes, the cutoff spread, every trim code at five corners, every
 figure that the code moves at codes 0 and 31, THD against amplitude and the
 long spectra on the model, and the bias-leg fault at every corner, each with
-the command that made it. These records were run before the banks, the bias
-and the top were drawn, on the extracted gm_cell with the other blocks as
-schematics, and each says so.
+the command that made it. The PSRR over 200 samples, the range changes, the
+trim sweep and the plots are from the drawn leaves; the others were run
+before the banks, the bias and the top were drawn, on the extracted gm_cell
+with the other blocks as schematics, and each says so.
 
 ## Ports
 
@@ -257,7 +260,7 @@ five corners, and its five planted faults 294 s, run side by side, each on
 the one bench of its row. pytest took 18 s, and the configurations of the
 drawn leaves and the macro took 3 to 30 s each. The records outside CI
 (`make mismatch`, `make psrr-samples` and the rest above) took from 1 to 17
-minutes each with JOBS=7, before the banks were drawn.
+minutes each with JOBS=7.
 
 ## Layout of the repository
 

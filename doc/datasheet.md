@@ -111,8 +111,8 @@ shifter bench runs on its schematic. signoff's own tables say "met on the
 schematic" for these rows, because the wires cell has no layout of its own.
 "Macro" means the whole drawn macro extracted at once, top wires included.
 Every figure runs with PD low and trim code 16 unless it says otherwise.
-Runs T, P, R, L, W and E are records from before the banks, the bias and
-the top were drawn, when only gm_cell was extracted and the other blocks
+Runs T, L and E are records from before the banks, the bias and the top
+were drawn, when only gm_cell was extracted and the other blocks
 were schematics with estimated wire loads. The runs are:
 
 | Run | Command |
@@ -170,25 +170,25 @@ read 106.6 to 109.9 dB over the corners; the drawn banks bring it to 75.6 to
 plates unequally through the control lanes beside them (design notes). The
 PSRR that a part will show is still set by mismatch: the 20 fixed-seed
 samples a corner give 55.1 dB at worst (ss_hot), and the 200-sample record
-below was run before the banks were drawn.
+is below.
 
 ## Supply rejection over 200 samples
 
 The PSRR-under-mismatch record (run P) runs the psrr bench over 200
-fixed-seed samples at tt and at ss_cold, the corner whose 20 samples read
-least in its own five-corner run (53.7 dB), with the banks as schematics. Every sample meets
-the specification's 40 dB and the 50 dB stretch row.
+fixed-seed samples at tt and at ss_hot, the corner whose 20 samples read
+least in its own five-corner run (55.1 dB), on the drawn leaves. Every
+sample meets the specification's 40 dB and the 50 dB stretch row.
 
 | Corner | Range | Yield at 40 dB | Yield at 50 dB | Least | Mean | Sigma |
 |---|---|---|---|---|---|---|
-| tt | 1 MHz | 200/200 | 200/200 | 62.7 dB | 75.3 dB | 5.8 dB |
-| tt | 250 kHz | 200/200 | 200/200 | 64.0 dB | 75.8 dB | 6.4 dB |
-| ss_cold | 1 MHz | 200/200 | 200/200 | 52.5 dB | 64.9 dB | 7.6 dB |
-| ss_cold | 250 kHz | 200/200 | 200/200 | 52.6 dB | 65.3 dB | 7.4 dB |
+| tt | 1 MHz | 200/200 | 200/200 | 62.8 dB | 72.7 dB | 4.7 dB |
+| tt | 250 kHz | 200/200 | 200/200 | 64.6 dB | 76.0 dB | 5.9 dB |
+| ss_hot | 1 MHz | 200/200 | 200/200 | 51.5 dB | 64.8 dB | 6.8 dB |
+| ss_hot | 250 kHz | 200/200 | 200/200 | 51.5 dB | 64.4 dB | 6.7 dB |
 
 The mean and sigma are taken over the figures in dB. The greatest sample
-of each set reads 87 to 101 dB, where the mismatch of the sample nearly
-cancels.
+of each set reads 91 to 100 dB, where the mismatch of the sample cancels
+the drawing's own asymmetry.
 
 ## Power-down
 
@@ -228,21 +228,21 @@ which is device capacitance and the 2 pF load, a current DAC on the bias
 moves I0 by 1/76 of its code-16 value a code: 2.33, 2.93 and 3.49 uA a cell
 at codes 0, 16 and 31 at tt (design notes, cutoff trim).
 
-Every code of both ranges at each corner's own conditions, extracted, before the banks were drawn (run W):
+Every code of both ranges at each corner's own conditions, extracted (run W):
 
 | Corner | 1 MHz range, code 0 / 16 / 31 | Step | 250 kHz range, code 0 / 16 / 31 | Step |
 |---|---|---|---|---|
-| tt | 879.9 / 985.2 / 1070.9 kHz | 0.50 to 0.79 % | 214.8 / 253.6 / 303.8 kHz | 0.80 to 1.66 % |
-| ss_cold | 866.2 / 968.9 / 1051.9 kHz | 0.47 to 0.82 % | 191.2 / 227.3 / 275.6 kHz | 0.88 to 1.57 % |
-| ss_hot | 771.1 / 856.5 / 924.1 kHz | 0.44 to 0.75 % | 168.8 / 200.7 / 243.0 kHz | 0.88 to 1.60 % |
-| ff_cold | 974.4 / 1095.7 / 1194.6 kHz | 0.54 to 0.84 % | 265.3 / 310.5 / 367.5 kHz | 0.69 to 1.75 % |
-| ff_hot | 863.6 / 963.9 / 1044.9 kHz | 0.50 to 0.82 % | 233.6 / 273.3 / 322.8 kHz | 0.66 to 1.93 % |
+| tt | 791.7 / 886.2 / 963.5 kHz | 0.49 to 0.80 % | 211.6 / 247.7 / 293.9 kHz | 0.66 to 1.75 % |
+| ss_cold | 778.2 / 871.2 / 945.2 kHz | 0.50 to 0.82 % | 188.5 / 222.5 / 267.1 kHz | 0.78 to 1.68 % |
+| ss_hot | 693.2 / 769.7 / 830.7 kHz | 0.47 to 0.73 % | 166.5 / 196.4 / 235.6 kHz | 0.71 to 1.76 % |
+| ff_cold | 877.9 / 986.4 / 1075.5 kHz | 0.53 to 0.81 % | 260.9 / 302.8 / 354.8 kHz | 0.61 to 1.79 % |
+| ff_hot | 777.9 / 868.5 / 940.7 kHz | 0.49 to 0.80 % | 229.8 / 266.4 / 311.8 kHz | 0.54 to 1.86 % |
 
 The cutoff rises with every code at every corner, and no step exceeds 2 %.
 
 ![cutoff against trim code](trim_fc_code.png)
 
-Cutoff against code at the five corners, extracted, before the banks were drawn (run W).
+Cutoff against code at the five corners, extracted (run W).
 
 A part is trimmed once, at 27 C and 1.8 V, and keeps its code. The trim
 bench of run M (extracted) searches the code of each range on each corner's process and
@@ -358,8 +358,8 @@ value:
 Soon after power-up the plates still sit near VCM, since they ride up with
 their nodes during the supply ramp and the ties bring them down only at
 their leakage. A change to 250 kHz 60 us after power-up then steps both
-nodes by 0.94 to 1.02 V and settles in 15.3 to 22.1 us (ss_hot), from the
-range-change record (run R, extracted, before the banks were drawn). A system that changes range should hold off
+nodes by 0.93 to 1.01 V and settles in 15.3 to 21.8 us (ss_hot), from the
+range-change record (run R, extracted). A system that changes range should hold off
 conversions for 25 us after either RANGE edge.
 
 ## Behavioural model
@@ -435,10 +435,9 @@ the model's THD error above.
 
 Each plot is drawn by doc/plots.py (`make plots`, captions in the plots
 page) or by layout/plot.py (`make plot`) from simulation results or the
-built layout. The plots of doc/plots.py were drawn before the banks, the
-bias and the top were drawn, with gm_cell extracted and the other blocks as
-schematics; the response of the drawn macro sits about 10 % lower on the
-1 MHz range (characteristics above).
+built layout. The AC response, the noise density and the PSRR under
+mismatch are from the drawn leaves; the THD against amplitude and the long
+spectra come from the model's records, run before the banks were drawn.
 
 ![AC response at the five corners](ac_response.png)
 
