@@ -13,7 +13,7 @@ TOP     := $(if $(wildcard layout/biquad_core.tcl),build/layout/biquad_core.mag)
 LAYOUT  := $(LEAVES:%=build/layout/%.mag)
 MODEL   := build/model/biquad.osdi
 
-.PHONY: all typical test pytest signoff pending leaves mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends layout model plot plots
+.PHONY: all typical test pytest signoff pending leaves mismatch crossings thd-amplitude spectra bias-leg range-change psrr-samples cutoff-spread trim-sweep trim-ends layout model plot plots top-wires
 
 all: typical
 
@@ -237,6 +237,18 @@ $(MODEL): model/biquad.va
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gm_cell.gds doc/gm_cell_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/biquad_core.gds doc/biquad_core_layout.png --width 360 --upper
+
+# the top's own wire capacitance on each integrating node, from the
+# extractions of the whole macro and of its leaves
+top-wires: layout
+	@mkdir -p $(RECORDS)
+	@for cell in gm_cell cap_bank1 cap_bank2 biquad_core; do \
+		signoff extract signoff/$$cell.toml $$cell > build/extracted.$$cell.log 2>&1 || { tail -n 3 build/extracted.$$cell.log; exit 1; }; \
+	done
+	@{ printf '# Wires of the drawn top\n\nWritten by `make top-wires` (doc/top_wires.py) from `signoff extract` of gm_cell, cap_bank1, cap_bank2 and biquad_core; do not edit. Each node'"'"'s capacitance in the extraction of the whole macro, less what the leaves'"'"' own extractions put on the ports that it joins, is what the top'"'"'s wires add.\n\n'; \
+		$(PYTHON) doc/top_wires.py build/extracted; } > $(RECORDS)/top_wires.md.new
+	@mv $(RECORDS)/top_wires.md.new $(RECORDS)/top_wires.md
+	@cat $(RECORDS)/top_wires.md
 
 # ---- datasheet plots and the cutoff-spread budget -----------------------
 

@@ -48,12 +48,15 @@ def net_capacitance(path):
     return totals, pairs
 
 
-def wire_estimate():
+def wire_estimates():
+    """Each node's estimate in cells/wires.spice, in fF."""
     text = (ROOT / "cells" / "wires.spice").read_text()
-    match = re.search(r"(?im)^cw_n1p\s+\S+\s+\S+\s+([\d.]+)f", text)
-    if not match:
-        raise SystemExit("cells/wires.spice: no estimate for n1p")
-    return float(match[1])
+    estimates = {match[1].lower(): float(match[2])
+                 for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+([\d.]+)f", text)}
+    missing = [node for node in NODES if node.lower() not in estimates]
+    if missing:
+        raise SystemExit(f"cells/wires.spice: no estimate for {', '.join(missing)}")
+    return estimates
 
 
 def main(argv=None):
@@ -64,7 +67,7 @@ def main(argv=None):
     top, _ = net_capacitance(args.folder / "biquad_core.spice")
     leaves = {cell: net_capacitance(args.folder / f"{cell}.spice")
               for cell in ("gm_cell", "cap_bank1", "cap_bank2")}
-    estimate = wire_estimate()
+    estimates = wire_estimates()
     print("| Node | Whole macro (fF) | Leaf ports (fF) | Top's wires (fF) | Estimate (fF) |")
     print("|---|---|---|---|---|")
     for node, ports in NODES.items():
@@ -81,7 +84,7 @@ def main(argv=None):
                 if other_instance == instance and other > port:
                     ports_total -= 2 * pairs.get(frozenset((port, other)), 0.0)
         wires = top[node] - ports_total
-        print(f"| {node} | {top[node] * 1e15:.1f} | {ports_total * 1e15:.1f} | {wires * 1e15:.1f} | {estimate:g} |")
+        print(f"| {node} | {top[node] * 1e15:.1f} | {ports_total * 1e15:.1f} | {wires * 1e15:.1f} | {estimates[node.lower()]:g} |")
     return 0
 
 

@@ -39,7 +39,7 @@ the extraction and its area, and biquad_core also its LEF; the gm_cell and
 biquad_core configurations also catch their planted layout faults. The
 macro's rows come from the extraction of the whole macro, with the top's
 own wires. The top's wires put 63 fF on each side of node 1 and 66 fF on
-each side of node 2 (doc/top_wires.py), which the filter's configuration
+each side of node 2 (the top-wire record, `make top-wires`), which the filter's configuration
 carries as estimates in cells/wires.spice.
 
 Every transconductor is an adaptively biased linear MOS pair after Tongpoon,
@@ -237,6 +237,7 @@ make spectra       # 2^16-point spectra on the model, one tone and two tones (ou
 make bias-leg      # the bias-leg fault at every corner, in a copy (outside CI)
 make plots         # datasheet plots under doc/ with their captions in doc/plots.md (outside CI)
 make cutoff-spread # the cutoff-spread budget under doc/records/ (outside CI)
+make top-wires     # the drawn top's wire capacitance on each integrating node (outside CI)
 make trim-sweep    # every trim code of both ranges at five corners, doc/trim_fc_code.png (outside CI)
 make trim-ends     # every figure that the trim code moves, at codes 0 and 31 and five corners (outside CI)
 ```

@@ -1222,9 +1222,9 @@ it in one channel. They come down four a side on metal3, and the node 2
 bank is flipped, so its control ports face the node 1 bank's across the gap
 between them. ctrl sits flipped at the foot of the channel under the bias,
 where every control and bias net has one metal4 level. The top's wires put
-63 fF on each side of node 1 and 66 fF on each side of node 2 (doc/top_wires.py
-on the extractions of the whole macro and of its leaves), against the 15 fF
-estimates. The estimates of cells/wires.spice now carry these values.
+63 fF on each side of node 1 and 67 fF on each side of node 2 (the top-wire
+record, `make top-wires`, from the extractions of the whole macro and of its
+leaves), against the 15 fF estimates. The estimates of cells/wires.spice now carry these values.
 
 ## Drawing the leaves
 
