@@ -38,7 +38,7 @@ Each configuration checks Magic's full DRC and the kit's KLayout deck, LVS,
 the extraction and its area, and biquad_core also its LEF; the gm_cell and
 biquad_core configurations also catch their planted layout faults. The
 macro's rows come from the extraction of the whole macro, with the top's
-own wires. The top's wires put 63 fF on each side of node 1 and 66 fF on
+own wires. The top's wires put 63 fF on each side of node 1 and 67 fF on
 each side of node 2 (the top-wire record, `make top-wires`), which the filter's configuration
 carries as estimates in cells/wires.spice.
 

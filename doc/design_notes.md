@@ -1364,7 +1364,7 @@ differential mode), and the top-plate buses over open substrate. The model
 bench read 466.6 and 410.7 fF a side for the two banks with RANGE low, against
 252.5 and 138.8 fF from the schematic's estimates. A second pass at the banks
 (joiners 2.4 um apart, the top strip raised only at its ties) took them to
-459.8 and 401.6 fF. The top's wires add 63 and 66 fF a side against the
+459.8 and 401.6 fF. The top's wires add 63 and 67 fF a side against the
 15 fF estimates. With the fixed MIM of node 1 set for Q (below), C1 and C2
 each rose by about 12 % (model bench at tt: the cells' 492 fF inputs and
 79 fF outputs, the banks and the wires), and the cutoff fell by about 10 %.
