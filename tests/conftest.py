@@ -13,11 +13,22 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 
-def _generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+def load_script(path):
+    """A script that is not a package module (doc/, tests/cases/), imported by path."""
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def _generator():
+    return load_script(CASES / "make_cases.py")
+
+
+@pytest.fixture(scope="session")
+def doc_script():
+    """Loader of the scripts under doc/ by name."""
+    return lambda name: load_script(ROOT / "doc" / f"{name}.py")
 
 
 @pytest.fixture(scope="session")

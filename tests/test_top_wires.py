@@ -1,16 +1,11 @@
-import importlib.util
-import pathlib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def top_wires():
-    spec = importlib.util.spec_from_file_location("top_wires", ROOT / "doc" / "top_wires.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture
+def top_wires(doc_script):
+    return doc_script("top_wires")
 
 
 def write(folder, name, lines):
@@ -27,25 +22,25 @@ def extracted(tmp_path):
     return tmp_path
 
 
-def test_wires_are_the_node_less_its_ports(extracted, capsys):
+def test_wires_are_the_node_less_its_ports(extracted, capsys, top_wires):
     # node 1 joins six ports: 5 x 1 fF, the bank's 10 fF and the 0.5 fF coupling
     # inside gm3 (OUTN to INP, on different nodes there) and gm4 (both on n1p,
     # so it is gone from the whole macro); the macro adds 7 fF of wire
     ports = 5 * 1.0 + 10.0 + 2 * 0.5 + 0.5 + 0.5
     whole = ports - 2 * 0.5 + 7.0
     write(extracted, "biquad_core", [f"C0 n1p VSS {whole}f", "C1 n1n VSS 20f", "C2 OUTP VSS 30f", "C3 OUTN VSS 30f"])
-    assert top_wires().main([str(extracted)]) == 0
+    assert top_wires.main([str(extracted)]) == 0
     row = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| n1p ")][0]
     assert row.split("|")[4].strip() == "7.0"
 
 
-def test_missing_node_fails(extracted):
+def test_missing_node_fails(extracted, top_wires):
     write(extracted, "biquad_core", ["C0 n1n VSS 20f"])
     with pytest.raises(SystemExit, match="no net n1p"):
-        top_wires().main([str(extracted)])
+        top_wires.main([str(extracted)])
 
 
-def test_unread_capacitor_line_fails(extracted):
+def test_unread_capacitor_line_fails(extracted, top_wires):
     write(extracted, "biquad_core", ["C0 n1p VSS lots"])
     with pytest.raises(SystemExit, match="unread capacitor line"):
-        top_wires().main([str(extracted)])
+        top_wires.main([str(extracted)])

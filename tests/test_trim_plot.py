@@ -1,16 +1,11 @@
-import importlib.util
-import pathlib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def trim_plot():
-    spec = importlib.util.spec_from_file_location("trim_plot", ROOT / "doc" / "trim_plot.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture
+def trim_plot(doc_script):
+    return doc_script("trim_plot")
 
 
 def sweep_file(tmp_path, skip=(), extra=""):
@@ -23,14 +18,14 @@ def sweep_file(tmp_path, skip=(), extra=""):
     return path
 
 
-def test_sweep_is_read_by_code(tmp_path):
-    cutoffs = trim_plot().read_sweep(sweep_file(tmp_path))
+def test_sweep_is_read_by_code(tmp_path, trim_plot):
+    cutoffs = trim_plot.read_sweep(sweep_file(tmp_path))
     assert cutoffs["1m"][0] == 900 and cutoffs["1m"][31] == pytest.approx(1179)
     assert cutoffs["250k"][16] == pytest.approx(232)
 
 
-def test_steps_are_percent_of_the_lower_code():
-    steps = trim_plot().steps_pct([100.0, 102.0, 101.0])
+def test_steps_are_percent_of_the_lower_code(trim_plot):
+    steps = trim_plot.steps_pct([100.0, 102.0, 101.0])
     assert steps == pytest.approx([2.0, -0.98039], rel=1e-4)
 
 
@@ -40,14 +35,14 @@ def test_steps_are_percent_of_the_lower_code():
     ((), "1m,3,fast\n"),
     ((), "10m,3,1000\n"),
 ])
-def test_incomplete_or_garbled_sweep_fails(tmp_path, skip, extra):
-    module = trim_plot()
+def test_incomplete_or_garbled_sweep_fails(tmp_path, skip, extra, trim_plot):
+    module = trim_plot
     with pytest.raises(module.PlotError):
         module.read_sweep(sweep_file(tmp_path, skip, extra))
 
 
-def test_record_names_a_falling_cutoff(tmp_path):
-    module = trim_plot()
+def test_record_names_a_falling_cutoff(tmp_path, trim_plot):
+    module = trim_plot
     rising = module.read_sweep(sweep_file(tmp_path))
     sweeps = {corner: rising for corner in module.CORNERS}
     assert "rises with every code" in module.record(sweeps, "run", "x.png")
@@ -59,8 +54,8 @@ def test_record_names_a_falling_cutoff(tmp_path):
     assert "does not rise with every code at ff_hot (250 kHz range)" in text
 
 
-def test_plot_is_small(tmp_path):
-    module = trim_plot()
+def test_plot_is_small(tmp_path, trim_plot):
+    module = trim_plot
     cutoffs = module.read_sweep(sweep_file(tmp_path))
     path = tmp_path / "trim.png"
     module.plot({corner: cutoffs for corner in module.CORNERS}, path)
