@@ -170,6 +170,32 @@ set gap_count [llength $names]
 # Each gap from its left capm: the left column's pass lanes and gate lanes, the
 # spine, the right column's gate lanes and pass lanes. Gap 0 is half the axis
 # gap and holds only the first column's pass lanes, mirrored.
+# lanes stacked out from a column's capm: each lane with its distance, the
+# stack's depth, and what it ends on
+proc stack_lanes {lanes owner} {
+    global lane_from_capm lane_pitch
+    set items {}
+    set at 0.0
+    set last capm
+    foreach lane $lanes {
+        set at [expr {$at + ($last eq "capm" ? $lane_from_capm : $lane_pitch)}]
+        lappend items [list {*}$lane $at $owner]
+        set last lane
+    }
+    return [list $items $at $last]
+}
+
+# a RANGE gate up to its level on metal1, across to its lane, and down on via1
+proc gate_to_lane {gate_u gate_y level gap name} {
+    global lane_tops
+    set lane [lane_at $gap RANGE $name]
+    half m1 [expr {$gate_u - 0.115}] $gate_y [expr {$gate_u + 0.115}] [expr {$level + 0.13}]
+    half m1 $gate_u [expr {$level - 0.13}] $lane [expr {$level + 0.13}]
+    half m1 [expr {$lane - 0.18}] [expr {$level - 0.13}] [expr {$lane + 0.18}] [expr {$level + 0.13}]
+    half_via1 $lane $level
+    lappend lane_tops($gap,RANGE,$name) $level
+}
+
 proc lanes_of {g name} {
     global pass gate_lanes
     set lanes {}
@@ -201,27 +227,13 @@ for {set i 0} {$i < $gap_count} {incr i} {
     set left_lanes [lanes_of $g $name]
     set right_lanes [expr {$right ne "" ? [lanes_of $g $right] : {}}]
     set spine [expr {$column($name,switch_gap) == $g || ($right ne "" && $column($right,switch_gap) == $g)}]
-    set items {}
-    set at 0.0
-    set last capm
-    foreach lane $left_lanes {
-        set at [expr {$at + ($last eq "capm" ? $lane_from_capm : $lane_pitch)}]
-        lappend items [list {*}$lane $at $name]
-        set last lane
-    }
+    lassign [stack_lanes $left_lanes $name] items at last
     if {$spine} {
         set at [expr {$at + ($last eq "capm" ? $spine_from_capm : $lane_to_spine)}]
         set spine_at $at
         set last spine
     }
-    set right_items {}
-    set back 0.0
-    set rlast capm
-    foreach lane $right_lanes {
-        set back [expr {$back + ($rlast eq "capm" ? $lane_from_capm : $lane_pitch)}]
-        lappend right_items [list {*}$lane $back $right]
-        set rlast lane
-    }
+    lassign [stack_lanes $right_lanes $right] right_items back rlast
     set between [expr {$last eq "spine" ? ($rlast eq "capm" ? $spine_from_capm : $lane_to_spine) : \
                       ($last eq "capm" ? ($rlast eq "capm" ? 0 : $lane_from_capm) : ($rlast eq "capm" ? $lane_from_capm : $lane_pitch))}]
     set width_of_gap [expr {max($least_gap, $at + $between + $back)}]
@@ -395,14 +407,8 @@ foreach name $names {
                 set yv [expr {$d1 + 0.25}]
                 half_via1 $own $yv
                 lappend vias $yv
-                set gate_u [expr {$u0 + [dev range_switch gate_x]}]
-                set level [expr {$y0 + [dev range_switch height] + 0.35}]
-                set lane [lane_at $sg RANGE $name]
-                half m1 [expr {$gate_u - 0.115}] [expr {$y0 + [dev range_switch gate_y]}] [expr {$gate_u + 0.115}] [expr {$level + 0.13}]
-                half m1 $gate_u [expr {$level - 0.13}] $lane [expr {$level + 0.13}]
-                half m1 [expr {$lane - 0.18}] [expr {$level - 0.13}] [expr {$lane + 0.18}] [expr {$level + 0.13}]
-                half_via1 $lane $level
-                lappend lane_tops($sg,RANGE,$name) $level
+                gate_to_lane [expr {$u0 + [dev range_switch gate_x]}] [expr {$y0 + [dev range_switch gate_y]}] \
+                    [expr {$y0 + [dev range_switch height] + 0.35}] $sg $name
                 continue
             }
             # the series pair: the code switch (gate contact below) next to
@@ -447,14 +453,7 @@ foreach name $names {
             half_via1 $lane $level
             lappend lane_tops($sg,[gate_net $group],$name) $level
             # the RANGE gate: up, then to its lane
-            set gate_u [expr {$ua + [dev switch_top gate_x]}]
-            set level [expr {$ya + 1.45}]
-            set lane [lane_at $sg RANGE $name]
-            half m1 [expr {$gate_u - 0.115}] [expr {$ya + [dev switch_top gate_y]}] [expr {$gate_u + 0.115}] [expr {$level + 0.13}]
-            half m1 $gate_u [expr {$level - 0.13}] $lane [expr {$level + 0.13}]
-            half m1 [expr {$lane - 0.18}] [expr {$level - 0.13}] [expr {$lane + 0.18}] [expr {$level + 0.13}]
-            half_via1 $lane $level
-            lappend lane_tops($sg,RANGE,$name) $level
+            gate_to_lane [expr {$ua + [dev switch_top gate_x]}] [expr {$ya + [dev switch_top gate_y]}] [expr {$ya + 1.45}] $sg $name
         }
         # the block's plate
         lassign [lindex $units 0] - - w y1
