@@ -14,6 +14,9 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.characterise import SimulationError, wire_estimates  # noqa: E402
 
 # node: the leaf ports it joins, as instance, cell and port
 NODES = {
@@ -48,17 +51,6 @@ def net_capacitance(path):
     return totals, pairs
 
 
-def wire_estimates():
-    """Each node's estimate in cells/wires.spice, in fF."""
-    text = (ROOT / "cells" / "wires.spice").read_text()
-    estimates = {match[1].lower(): float(match[2])
-                 for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+([\d.]+)f", text)}
-    missing = [node for node in NODES if node.lower() not in estimates]
-    if missing:
-        raise SystemExit(f"cells/wires.spice: no estimate for {', '.join(missing)}")
-    return estimates
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=pathlib.Path, help="signoff extract's output folder")
@@ -67,7 +59,13 @@ def main(argv=None):
     top, _ = net_capacitance(args.folder / "biquad_core.spice")
     leaves = {cell: net_capacitance(args.folder / f"{cell}.spice")
               for cell in ("gm_cell", "cap_bank1", "cap_bank2")}
-    estimates = wire_estimates()
+    try:
+        estimates = wire_estimates()
+    except SimulationError as error:
+        raise SystemExit(str(error)) from None
+    missing = [node for node in NODES if node.lower() not in estimates]
+    if missing:
+        raise SystemExit(f"cells/wires.spice: no estimate for {', '.join(missing)}")
     print("| Node | Whole macro (fF) | Leaf ports (fF) | Top's wires (fF) | Estimate (fF) |")
     print("|---|---|---|---|---|")
     for node, ports in NODES.items():
@@ -84,7 +82,7 @@ def main(argv=None):
                 if other_instance == instance and other > port:
                     ports_total -= 2 * pairs.get(frozenset((port, other)), 0.0)
         wires = top[node] - ports_total
-        print(f"| {node} | {top[node] * 1e15:.1f} | {ports_total * 1e15:.1f} | {wires * 1e15:.1f} | {estimates[node.lower()]:g} |")
+        print(f"| {node} | {top[node] * 1e15:.1f} | {ports_total * 1e15:.1f} | {wires * 1e15:.1f} | {estimates[node.lower()] * 1e15:g} |")
     return 0
 
 

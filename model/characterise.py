@@ -180,18 +180,24 @@ def sample_header(header, seed):
     return text
 
 
-def bank_instances():
-    """Each bank instance's cell (cap_bank1, cap_bank2) from biquad_core, and each node's wire estimate."""
-    text = (ROOT / "cells" / "biquad_core.spice").read_text()
-    banks = {}
-    for match in re.finditer(r"(?im)^(xbank[12])(?:[ \t]+\S+)+?[ \t]+(cap_bank\d)(?=\s|$)", text):
-        banks[match[1].lower()] = match[2].lower()
+def wire_estimates():
+    """Each node's wire estimate in cells/wires.spice, in F, by node name in lower case."""
     wires = {}
     for match in re.finditer(r"(?im)^cw_(\w+)\s+\S+\s+\S+\s+(\S+)", (ROOT / "cells" / "wires.spice").read_text()):
         value = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([fp]?)", match[2].lower())
         if not value:
             raise SimulationError(f"cells/wires.spice: wire estimate {match[2]} is not in F, fF or pF")
         wires[match[1].lower()] = float(value[1]) * {"": 1, "f": 1e-15, "p": 1e-12}[value[2]]
+    return wires
+
+
+def bank_instances():
+    """Each bank instance's cell (cap_bank1, cap_bank2) from biquad_core, and each node's wire estimate."""
+    text = (ROOT / "cells" / "biquad_core.spice").read_text()
+    banks = {}
+    for match in re.finditer(r"(?im)^(xbank[12])(?:[ \t]+\S+)+?[ \t]+(cap_bank\d)(?=\s|$)", text):
+        banks[match[1].lower()] = match[2].lower()
+    wires = wire_estimates()
     needed = {"xbank1", "xbank2"}
     if set(banks) != needed or not {"n1p", "n1n", "outp", "outn"} <= set(wires):
         raise SimulationError("cells/biquad_core.spice or cells/wires.spice: the bank "
