@@ -6,8 +6,9 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # drawn leaves, one Magic Tcl script each in layout/, and the drawn top;
 # layout/cap_bank.tcl is the banks' shared drawing, which cap_bank1.tcl and
-# cap_bank2.tcl source with their sizes, and layout/paint.tcl holds helpers
-# that several scripts source
+# cap_bank2.tcl source with their names (it reads the unit sizes from the
+# banks' schematics), and layout/paint.tcl holds helpers that several
+# scripts source
 LEAVES  := $(sort $(basename $(notdir $(filter-out layout/biquad_core.tcl layout/cap_bank.tcl layout/paint.tcl,$(wildcard layout/*.tcl)))))
 TOP     := $(if $(wildcard layout/biquad_core.tcl),build/layout/biquad_core.mag)
 LAYOUT  := $(LEAVES:%=build/layout/%.mag)
@@ -220,6 +221,7 @@ build/layout/%.mag: layout/%.tcl
 
 # the banks share their drawing
 build/layout/cap_bank1.mag build/layout/cap_bank2.mag: layout/cap_bank.tcl
+build/layout/cap_bank%.mag: cells/cap_bank%.spice
 
 # the top reads every leaf
 $(TOP): $(LAYOUT)

@@ -2,7 +2,7 @@
 
 Writes cells/cap_bank1.spice (node 1) and cells/cap_bank2.spice (node 2).
 Each bank is a leaf cell with its own plate sizes and no parameters; the
-drawing is layout/cap_bank.tcl, with the sizes in layout/cap_bankN.tcl.
+drawing is layout/cap_bank.tcl, which reads the sizes from these files.
 """
 
 from pathlib import Path

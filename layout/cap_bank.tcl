@@ -1,11 +1,22 @@
 # cap_bank1 and cap_bank2: the range capacitor banks, from the kit's MIM layers and device generators
 #
-# layout/cap_bank1.tcl and layout/cap_bank2.tcl set the bank's name and unit
-# sizes (bank, wfixed, wrange, wtrim, in um) and source this file. The
-# schematics are cells/cap_bank1.spice and cells/cap_bank2.spice, written by
-# cells/cap_bank.py with the same sizes and unit counts.
+# layout/cap_bank1.tcl and layout/cap_bank2.tcl set the bank's name and
+# source this file. The unit sizes come from the bank's schematic
+# (cells/cap_bank1.spice and cells/cap_bank2.spice, written by
+# cells/cap_bank.py), so that cells/cap_bank.py holds them once.
 
 set out build/layout
+
+# unit sizes, um: the fixed unit, a range unit and a trim unit of the P side
+set bank_file [open [file join [file dirname [info script]] .. cells $bank.spice]]
+set bank_netlist [read $bank_file]
+close $bank_file
+foreach {size_name unit_name} {wfixed xcfp wrange xcsp1 wtrim xctp0_1} {
+    if {![regexp -line "^$unit_name\\s.*\\sw=(\\S+)\\s+l=(\\S+)" $bank_netlist -> unit_w unit_l] || $unit_w != $unit_l} {
+        error "cells/$bank.spice: no square unit $unit_name"
+    }
+    set $size_name $unit_w
+}
 
 # ---- arrangement -----------------------------------------------------------
 

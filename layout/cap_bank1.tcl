@@ -1,6 +1,3 @@
 # cap_bank1: the range bank of node 1 (n1p, n1n); the drawing is layout/cap_bank.tcl
 set bank cap_bank1
-set wfixed 6.3
-set wrange 17.78
-set wtrim 5.64
 source [file join [file dirname [info script]] cap_bank.tcl]
