@@ -1337,6 +1337,41 @@ The plate bench now prints the level only, and the block's own supply
 current comes from the bench of signoff/plate_bias.toml. The saturation
 benches need a skip by model and size.
 
+### gm_cell: PDB could not be reached from above
+
+PDB reached gm_cell only as a short metal2 track between the OUTP and OUTN
+columns at the axis, 0.44 um apart, with no room for a metal3 pad, so the
+top had no way onto it. The port columns beside the axis moved 0.4 um
+outwards and PDB got a pad on the axis, lengthened to metal3's least area.
+The Gm error stayed at 2.82 % (signoff/gm_cell.toml).
+
+### Top: stacked vias and thin metal4 at the stubs
+
+The first stubs failed Magic's and KLayout's via rules at 48 places: a
+metal4 segment as narrow as its via3 gave no overlap beyond the via
+(met4.3), and in the channel a via2 and a via3 stacked on one ctrl pad left
+the via2 without its metal3 enclosure (via2.5). The segments are now 0.4 um
+wide, and each ctrl pad carries its via2 0.45 um below the via3.
+
+### Top: a cell left from an earlier run
+
+Run by hand, the script loaded the biquad_core.mag of an earlier run and
+painted over it, and a via3 left from an older drawing shorted T1B and the
+plate level to VSS (LVS). The script now deletes the cell before it loads it.
+
+### Top: the LEF reached past the macro
+
+The metal5 of the side pins and the outputs ran 0.8 um past the edge, so
+the LEF's origin sat at -0.8 um and its size was 108.4 um. They now end at
+the edge.
+
+### Top: the bias-leg fault failed to build
+
+The bias-leg patch widens one unit of the bias, and its build (make layout)
+also rebuilt the top, whose outline check refused the wider bias, so the
+fault was no catch. The faults of the leaves now build the leaves alone
+(make leaves).
+
 ## The drawn macro lowered the 1 MHz cutoff
 
 With every leaf extracted, the filter moved as below at the worst corner
