@@ -95,7 +95,7 @@ the extracted gm_cell and banks, with the filter on transistors.
 | THD, 100 mV peak, fc/5, 1 MHz range | at most -38 dBc (stretch -45) | -61.8 dBc | ff_cold |
 | THD, 100 mV peak, fc/5, 250 kHz range | at most -38 dBc (stretch -45) | -65.9 dBc | ss_hot |
 | Gm error over +-150 mV, each output and the difference | at most 5 % | 2.82 % | ss_hot |
-| Differential PSRR at 100 kHz | at least 40 dB | 75.6 dB | ff_hot |
+| Differential PSRR at 100 kHz, RANGE on a quiet source | at least 40 dB | 75.6 dB | ff_hot |
 | Differential PSRR at 100 kHz, 20 mismatch samples a corner | at least 40 dB (stretch 50) | 55.1 dB | ss_hot |
 | Output noise, 10 Hz to 2 MHz, 1 MHz range | at most 400 uVrms | 235.4 uVrms | ss_hot |
 | CMFB phase margin, node 1 and node 2, both ranges | at least 55 deg | 73.6 deg | ff_hot |
@@ -177,11 +177,12 @@ fourteen attempts, each kept as a record under doc/records/sideband/, and
 signoff/pending keeps the row open. The plain PSRR fell from 106.6 to
 75.6 dB at worst when the banks were drawn, since VDD reaches the floating
 plates unequally through the control lanes beside them; it stays 35 dB
-above the specification's 40 dB. doc/datasheet.md gives every figure with
-its source and run, the layout and pin placement, the trim, the
-power-down, the cutoff-spread budget, the model's parameters at each corner
-and the plots. The records under doc/records/ hold the mismatch runs (THD
-with HD2, offset), the crossing corners, the PSRR over 200 mismatch samples,
+above the specification's 40 dB with RANGE on a quiet source.
+doc/datasheet.md gives every figure with its source and run, the layout and
+pin placement, the trim, the power-down, the cutoff-spread budget, the
+model's parameters at each corner and the plots. The records under
+doc/records/ hold the mismatch runs (THD with HD2, offset), the crossing
+corners, the PSRR over 200 mismatch samples,
 the range changes, the cutoff spread, every trim code at five corners, every
 figure that the code moves at codes 0 and 31, THD against amplitude and the
 long spectra on the model, and the bias-leg fault at every corner, each with

@@ -135,7 +135,7 @@ were schematics with estimated wire loads. The runs are:
 | THD, 100 mV peak differential at fc/5, 1 MHz range | at most -38 dBc (stretch -45) | -66.1 dBc | -61.8 dBc | ff_cold | extracted | M |
 | THD, 100 mV peak differential at fc/5, 250 kHz range | at most -38 dBc (stretch -45) | -82.0 dBc | -65.9 dBc | ss_hot | extracted | M |
 | Gm error over +-150 mV, each output and the difference | at most 5 % | 0.91 % | 2.82 % | ss_hot | extracted core alone | M |
-| Differential PSRR at 100 kHz, both ranges | at least 40 dB | 76.0 dB | 75.6 dB | ff_hot | extracted | M |
+| Differential PSRR at 100 kHz, both ranges, RANGE held by a quiet source | at least 40 dB | 76.0 dB | 75.6 dB | ff_hot | extracted | M |
 | Differential PSRR at 100 kHz under mismatch, 20 samples a corner | at least 40 dB (stretch 50) | 70.3 dB | 55.1 dB | ss_hot | extracted | M |
 | Output noise, 10 Hz to 2 MHz, 1 MHz range | at most 400 uVrms | 219 uVrms | 235 uVrms | ss_hot | extracted, .noise | M |
 | CMFB phase margin, node 1 and node 2, both ranges | at least 55 deg | 76.0 deg | 73.6 deg | ff_hot | extracted | M |
@@ -167,10 +167,13 @@ simulator's rounding (the measurement floors it at 180 dB). On the extracted
 leaves it reads the asymmetry of the drawing. With only gm_cell drawn it
 read 106.6 to 109.9 dB over the corners; the drawn banks bring it to 75.6 to
 91.8 dB, the lower figure on the 1 MHz range, since VDD reaches the floating
-plates unequally through the control lanes beside them (design notes). The
-PSRR that a part will show is still set by mismatch: the 20 fixed-seed
-samples a corner give 55.1 dB at worst (ss_hot), and the 200-sample record
-is below.
+plates unequally through the control lanes beside them (design notes).
+These runs hold RANGE on a quiet source. Driven high from logic on the
+filter's own VDD, RANGE carries the ripple to the gates of the bank
+switches, and the 250 kHz range then misses this figure by a wide margin,
+though it still meets the 40 dB limit. The PSRR that a part will show is
+still set by mismatch: the 20 fixed-seed samples a corner give 55.1 dB at
+worst (ss_hot), and the 200-sample record is below.
 
 ## Supply rejection over 200 samples
 

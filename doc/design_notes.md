@@ -1423,8 +1423,8 @@ ctrl and plate_bias on their schematics (`signoff sim` of the psrr bench on
 copies of the filter's configuration without those layout keys). The
 control lanes at VDD (the trim code's inverted bits are high at code 16)
 and the plate level run beside plates of both sides, and do not couple to
-them equally. It stays 35 dB above the specification's 40 dB, and mismatch
-still sets what a part will show.
+them equally. It stays 35 dB above the specification's 40 dB with RANGE on
+a quiet source, and mismatch still sets what a part will show.
 
 ### Saturation row: switches set aside by size
 
