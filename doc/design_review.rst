@@ -302,7 +302,7 @@ the bench, row or test that now covers it, or the open item that will.
      - The area goal of signoff/biquad_core.toml (at most 80,000 um^2; the
        drawn macro is 77,567 um^2) and each leaf's own area figure.
    * - 31
-     - The psrr bench held RANGE on a DC source; RANGE from logic on VDD
+     - The psrr bench holds RANGE on a DC source; RANGE from logic on VDD
        carries ripple to the bank switches' gates.
      - risk to PSRR
      - The plain PSRR rows name a quiet RANGE.
